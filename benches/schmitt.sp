@@ -1,0 +1,17 @@
+schmitt trip points
+vdd vdd 0 {vdd}
+vin in 0 0
+xdut vdd 0 in out uluwa_schmitt
+.include $ROOT/ip/uluwa_schmitt.sp
+.csparam supply={vdd}
+.control
+set num_threads=1
+let half=supply/2
+dc vin 0 1.4 1m
+meas dc vup when v(out)=half rise=1
+dc vin 1.4 0 -1m
+meas dc vdn when v(out)=half fall=1
+let hyst_mv=(dc1.vup-dc2.vdn)*1000
+echo "hyst_mv = $&hyst_mv"
+.endc
+.end

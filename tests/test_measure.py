@@ -1,0 +1,245 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from synthetic import HALF_BIT, KNOWN_ANSWER, VDD, known_answer_text, rise_fall_delays, synthetic_dout
+from uluwa.measure import (
+    MeasureError, expected_edges, find_crossings, match_edges, measure_dout,
+    pulse_deviations, read_wrdata, sample_chips, worst_pulse,
+)
+from uluwa.pattern import chip_sequence, envelope_pwl
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+SEGMENT = chip_sequence("0110", lead=1, tail=1)
+THRESHOLD = VDD / 2
+
+
+def run_measure(folder, *arguments, vdd="1.2"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    command = [sys.executable, "-m", "uluwa.measure", "--bits", "0110", "--rate", "10e3", "--lead", "1", "--tail", "1"]
+    return subprocess.run(command + list(arguments), cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    pairs = (line.split(" = ") for line in stdout.splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
+def edge_analysis(chips, time, value):
+    expected_times, expected_directions = expected_edges(chips, HALF_BIT)
+    edge_times, edge_directions = find_crossings(time, value, THRESHOLD)
+    matched, _ = match_edges(expected_times, expected_directions, edge_times, edge_directions, HALF_BIT)
+    return expected_times, expected_directions, matched
+
+
+# CROSSINGS
+
+def test_crossings_interpolate_linearly():
+    times, directions = find_crossings([0, 1, 2, 3], [0, 1, 0.2, 0.9], 0.5)
+    assert times == pytest.approx([0.5, 1.625, 2 + 0.3 / 0.7])
+    assert directions.tolist() == [1, -1, 1]
+
+
+def test_expected_edges_include_lead_and_tail():
+    times, directions = expected_edges(SEGMENT, HALF_BIT)
+    assert times / HALF_BIT == pytest.approx([1, 2, 4, 5, 6, 8])
+    assert directions.tolist() == [1, -1, 1, -1, 1, -1]
+
+
+# KNOWN ANSWER
+# Rising edges 3 % of a half-bit late and falling edges 6 % late, so every
+# high pulse is 3 % long and every low pulse 3 % short.
+
+def test_known_answer_edges_and_widths():
+    delays = rise_fall_delays(SEGMENT, 0.03 * HALF_BIT, 0.06 * HALF_BIT)
+    time, value = synthetic_dout(SEGMENT, delays)
+    expected_times, directions, matched = edge_analysis(SEGMENT, time, value)
+
+    late = (matched - expected_times) / HALF_BIT
+    assert late[directions == 1] == pytest.approx([0.03] * 3, abs=1e-9)
+    assert late[directions == -1] == pytest.approx([0.06] * 3, abs=1e-9)
+
+    nominal, width, deviation = pulse_deviations(expected_times, matched, HALF_BIT)
+    assert (width - nominal) / HALF_BIT == pytest.approx([0.03, -0.03, 0.03, -0.03, 0.03], abs=1e-9)
+    assert deviation == pytest.approx([3.0] * 5, abs=1e-6)
+
+
+def test_known_answer_figures():
+    delays = rise_fall_delays(SEGMENT, 0.03 * HALF_BIT, 0.06 * HALF_BIT)
+    result = measure_dout(*synthetic_dout(SEGMENT, delays), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.errors == 0
+    assert result.delay == pytest.approx(0.045 * HALF_BIT, abs=1e-12)
+    assert result.pwd_pct == pytest.approx(3.0, abs=1e-6)
+    assert result.worst_pulse == 0
+    assert result.extra_edges == 0
+
+
+def test_known_answer_median_follows_the_majority_direction():
+    chips = chip_sequence("01", lead=1, tail=0)
+    delays = rise_fall_delays(chips, 0.03 * HALF_BIT, 0.06 * HALF_BIT)
+    result = measure_dout(*synthetic_dout(chips, delays), chips, HALF_BIT, THRESHOLD)
+    assert result.delay == pytest.approx(0.03 * HALF_BIT, abs=1e-12)
+    assert result.pwd_pct == pytest.approx(3.0, abs=1e-6)
+
+
+def test_known_answer_case_file_matches_generator():
+    assert KNOWN_ANSWER.read_text() == known_answer_text()
+
+
+def test_known_answer_through_cli():
+    result = run_measure(KNOWN_ANSWER.parent)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {
+        "errors": 0, "delay_us": 2.25, "pwd_pct": 3.0, "pwd_worst_pulse": 0, "extra_edges": 0,
+    }
+
+
+def test_vdd_option_sets_the_threshold():
+    result = run_measure(KNOWN_ANSWER.parent, "--vdd", "1.2", vdd=None)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["delay_us"] == 2.25
+
+
+def test_envelope_as_dout_gives_half_an_edge_of_delay():
+    points = np.array(envelope_pwl(SEGMENT, HALF_BIT, 100e-9))
+    result = measure_dout(points[:, 0], VDD * points[:, 1], SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.delay == pytest.approx(50e-9, abs=1e-15)
+    assert result.errors == 0
+    assert result.pwd_pct == pytest.approx(0.0, abs=1e-6)
+
+
+# WORST PULSE
+
+@pytest.mark.parametrize("first, second, worst", [(0.04, 0.07, 3), (0.07, 0.04, 1)])
+def test_worst_pulse_is_the_larger_deviation(first, second, worst):
+    # pulse 1 long by first, pulse 3 short by second, the others exact
+    delays = np.array([0.05, 0.05, 0.05 + first, 0.05 + first, 0.05 + first - second, 0.05 + first - second])
+    result = measure_dout(*synthetic_dout(SEGMENT, delays * HALF_BIT), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.pwd_pct == pytest.approx(7.0, abs=1e-6)
+    assert result.worst_pulse == worst
+
+
+@pytest.mark.parametrize("deviation, worst", [([4.0, 7.0], 1), ([7.0, 4.0], 0)])
+def test_worst_pulse_on_arrays(deviation, worst):
+    assert worst_pulse(deviation) == (worst, 7.0)
+
+
+# CHIP ERRORS
+
+@pytest.mark.parametrize("flipped", range(SEGMENT.size))
+def test_one_flipped_chip_is_one_error(flipped):
+    received = SEGMENT.copy()
+    received[flipped] ^= 1
+    result = measure_dout(*synthetic_dout(received, 0.04 * HALF_BIT), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.errors == 1
+
+
+def test_flipped_chip_loses_its_pulses():
+    received = SEGMENT.copy()
+    received[3] = 1
+    result = measure_dout(*synthetic_dout(received, 0.04 * HALF_BIT), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.delay == pytest.approx(0.04 * HALF_BIT, abs=1e-12)
+    assert result.extra_edges == 1
+    assert result.pwd_pct == pytest.approx(200.0)
+    assert result.worst_pulse == 1
+
+
+def test_stuck_low_counts_every_high_chip():
+    time = np.array([0.0, SEGMENT.size * HALF_BIT])
+    result = measure_dout(time, np.zeros(2), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.errors == np.count_nonzero(SEGMENT) == 4
+    assert np.isnan(result.delay)
+    assert result.pwd_pct == pytest.approx(200.0)
+    assert result.extra_edges == 0
+
+
+def test_stuck_low_through_cli():
+    result = run_measure(CASES / "stuck_low")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"errors": 4, "pwd_pct": 200.0, "pwd_worst_pulse": 1, "extra_edges": 0}
+    assert "no dout edge matched" in result.stderr
+
+
+def glitched(start, width=0.05):
+    time, value = synthetic_dout(SEGMENT, 0.04 * HALF_BIT)
+    glitch = np.array([start, start + 0.01, start + width, start + width + 0.01]) * HALF_BIT
+    order = np.searchsorted(time, glitch)
+    return np.insert(time, order, glitch), np.insert(value, order, [0, VDD, VDD, 0])
+
+
+def test_glitch_between_centres_is_extra_edges_only():
+    result = measure_dout(*glitched(3.2), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.extra_edges == 2
+    assert result.errors == 0
+    assert result.pwd_pct == pytest.approx(0.0, abs=1e-6)
+
+
+def test_glitch_on_a_centre_is_an_error():
+    result = measure_dout(*glitched(3.5, width=0.1), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.extra_edges == 2
+    assert result.errors == 1
+
+
+def test_dout_too_short_for_the_last_chip():
+    time, value = synthetic_dout(SEGMENT, 0.04 * HALF_BIT, end=9.2 * HALF_BIT)
+    with pytest.raises(MeasureError, match="chip centres"):
+        sample_chips(time, value, THRESHOLD, HALF_BIT, SEGMENT.size, 0.04 * HALF_BIT)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("case, message", [
+    ("empty", "dout.txt: empty file"),
+    ("garbled", "dout.txt:4: not two numbers"),
+    ("one_column", "dout.txt:1: header needs two columns"),
+    ("one_row", "needs at least two data rows, found 1"),
+    ("short_row", "dout.txt:3: row needs two columns"),
+    ("no_header", "dout.txt:1: numbers where the header should be"),
+    ("nan_value", "dout.txt:3: not a finite number"),
+    ("time_back", "dout.txt:4: time 1e-06 s does not increase"),
+])
+def test_bad_file_is_refused(case, message):
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(CASES / case / "dout.txt")
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_wrdata(tmp_path / "dout.txt")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("empty", "empty file"),
+    ("garbled", "dout.txt:4: not two numbers"),
+    ("one_column", "dout.txt:1: header needs two columns"),
+    ("one_row", "at least two data rows"),
+])
+def test_cli_fails_on_bad_file(case, message):
+    result = run_measure(CASES / case)
+    assert result.returncode == 2
+    assert str(CASES / case / "dout.txt") in result.stderr
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_cli_fails_on_missing_file(tmp_path):
+    result = run_measure(tmp_path)
+    assert result.returncode == 2
+    assert f"{tmp_path / 'dout.txt'}: cannot read" in result.stderr
+    assert result.stdout == ""
+
+
+def test_cli_fails_without_supply():
+    result = run_measure(KNOWN_ANSWER.parent, vdd=None)
+    assert result.returncode == 2
+    assert "SIGNOFF_VDD" in result.stderr
+    assert result.stdout == ""
