@@ -2,7 +2,6 @@ schmitt trip points
 vdd vdd 0 {vdd}
 vin in 0 0
 xdut vdd 0 in out uluwa_schmitt
-.include $ROOT/ip/uluwa_schmitt.sp
 .csparam supply={vdd}
 .control
 set num_threads=1

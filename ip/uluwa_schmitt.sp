@@ -1,14 +1,18 @@
 .subckt uluwa_schmitt vdd vss in out
 * INPUT STACKS
-* long channels hold the crowbar current near 10 nA while the preamp output slews
-xmp1 p1 in vdd vdd sg13_lv_pmos w=0.3u l=4u
-xmp2 mid in p1 vdd sg13_lv_pmos w=0.3u l=4u
-xmn2 mid in n1 vss sg13_lv_nmos w=0.3u l=8u
-xmn1 n1 in vss vss sg13_lv_nmos w=0.3u l=8u
+* short enough to keep the gate load near 20 fF on the preamp's high-impedance output
+xmp1 p1 in vdd vdd sg13_lv_pmos w=0.3u l=1u
+xmp2 mid in p1 vdd sg13_lv_pmos w=0.3u l=1u
+xmn2 mid in n1 vss sg13_lv_nmos w=0.15u l=2u
+xmn1 n1 in vss vss sg13_lv_nmos w=0.15u l=2u
+
 * FEEDBACK
-xmpf p1 mid vss vdd sg13_lv_pmos w=0.3u l=1u
-xmnf n1 mid vdd vss sg13_lv_nmos w=0.3u l=1u
+* The channel length sets the hysteresis, about 150 mV at l=3u (310 mV at 1u, 70 mV at 8u).
+xmpf p1 mid vss vdd sg13_lv_pmos w=0.15u l=3u
+xmnf n1 mid vdd vss sg13_lv_nmos w=0.15u l=3u
+
 * OUTPUT INVERTER
+* drives one kit inverter and the dout wire
 xmpo out mid vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmno out mid vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends

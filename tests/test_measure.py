@@ -243,3 +243,49 @@ def test_cli_fails_without_supply():
     assert result.returncode == 2
     assert "SIGNOFF_VDD" in result.stderr
     assert result.stdout == ""
+
+
+# LATE START AND PREFIX
+
+def shifted_known_answer(folder, start, ahead_level):
+    delays = rise_fall_delays(SEGMENT, 0.03 * HALF_BIT, 0.06 * HALF_BIT)
+    time, value = synthetic_dout(SEGMENT, delays)
+    # a wrong earlier phase, so a window that leaks it fails the figures
+    ahead = np.linspace(0, start, 50, endpoint=False)
+    ahead_value = np.where((ahead // HALF_BIT) % 2 == 0, VDD * ahead_level, 0.0)
+    text = "time v(dout)\n" + "".join(
+        f"{t:.9e} {v:.6e}\n" for t, v in zip(np.concatenate([ahead, time + start]),
+                                              np.concatenate([ahead_value, value])))
+    (folder / "dout.txt").write_text(text)
+
+
+def test_start_skips_an_earlier_phase(tmp_path):
+    shifted_known_answer(tmp_path, 7 * HALF_BIT, 1.0)
+    result = run_measure(tmp_path, "--start", str(7 * HALF_BIT), "--prefix", "late_")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["late_errors"] == 0
+    assert found["late_delay_us"] == pytest.approx(0.045 * HALF_BIT * 1e6, abs=1e-6)
+    assert found["late_pwd_pct"] == pytest.approx(3.0, abs=1e-3)
+    assert set(found) == {"late_errors", "late_delay_us", "late_pwd_pct", "late_pwd_worst_pulse", "late_extra_edges"}
+
+
+def test_start_of_zero_counts_the_earlier_phase(tmp_path):
+    shifted_known_answer(tmp_path, 7 * HALF_BIT, 1.0)
+    result = run_measure(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["errors"] > 0
+
+
+def test_start_past_the_data_fails(tmp_path):
+    shifted_known_answer(tmp_path, 7 * HALF_BIT, 0.0)
+    result = run_measure(tmp_path, "--start", "1")
+    assert result.returncode == 2
+    assert "after the pattern start" in result.stderr
+
+
+def test_prefix_must_be_a_plain_name(tmp_path):
+    shifted_known_answer(tmp_path, 0, 0.0)
+    result = run_measure(tmp_path, "--prefix", "a = 1\nerrors")
+    assert result.returncode == 2
+    assert "not a plain name" in result.stderr

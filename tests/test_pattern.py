@@ -17,10 +17,10 @@ def run_pattern(*arguments):
     )
 
 
-def parse_card(text):
+def parse_card(text, card="venvelope envelope 0 pwl("):
     lines = text.splitlines()
     assert lines[0].startswith("* ")
-    assert lines[1].startswith("venvelope envelope 0 pwl(")
+    assert lines[1].startswith(card)
     assert all(line.startswith("+ ") for line in lines[2:])
     assert lines[-1].endswith(")")
     rows = [lines[1].split("pwl(", 1)[1]] + [line[2:] for line in lines[2:]]
@@ -133,7 +133,19 @@ def test_cli_full_pattern_with_preamble():
     assert np.allclose(points, envelope_pwl(chips, 5e-6, 100e-9), rtol=0, atol=1e-15)
 
 
+def test_cli_start_delays_every_point():
+    result = run_pattern("--bits", "0110", "--rate", "100e3", "--start", "30e-6",
+                         "--name", "vlate", "--node", "late")
+    assert result.returncode == 0, result.stderr
+
+    _, points = parse_card(result.stdout, "vlate late 0 pwl(")
+    plain = envelope_pwl(chip_sequence("0110"), 5e-6, 100e-9)
+    assert points[0] == (0.0, 0.0)
+    assert np.allclose(points[1:], [(t + 30e-6, v) for t, v in plain], rtol=0, atol=1e-15)
+
+
 @pytest.mark.parametrize("arguments", [
+    ["--bits", "0110", "--rate", "10e3", "--start", "-1e-6"],
     ["--bits", "0120", "--rate", "10e3"],
     ["--hex", "XYZ", "--rate", "10e3"],
     ["--bits", "0110", "--rate", "10e3", "--edge", "1e-3"],

@@ -188,7 +188,7 @@ def measure_dout(time, value, chips, half_bit, threshold):
     )
 
 
-def format_figures(result):
+def format_figures(result, prefix=""):
     lines = [f"errors = {result.errors}"]
     if not math.isnan(result.delay):
         lines.append(f"delay_us = {result.delay * 1e6:.4f}")
@@ -197,7 +197,15 @@ def format_figures(result):
         f"pwd_worst_pulse = {result.worst_pulse}",
         f"extra_edges = {result.extra_edges}",
     ]
-    return "\n".join(lines)
+    return "\n".join(prefix + line for line in lines)
+
+
+def window_from(time, value, start):
+    """Samples from start on, with time counted from start."""
+    keep = np.asarray(time) >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than two samples after the pattern start {start:g} s")
+    return np.asarray(time)[keep] - start, np.asarray(value)[keep]
 
 
 # COMMAND LINE
@@ -212,6 +220,8 @@ def main(argv=None):
     add_pattern_arguments(parser)
     parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD), dout threshold at half of it")
     parser.add_argument("--file", type=Path, help="wrdata file (default $SIGNOFF_DIR/dout.txt)")
+    parser.add_argument("--start", type=float, default=0.0, help="time of the first chip in seconds")
+    parser.add_argument("--prefix", default="", help="text put before every figure name")
     args = parser.parse_args(argv)
     chips = chips_from_arguments(parser, args)
 
@@ -236,8 +246,11 @@ def main(argv=None):
     if not vdd > 0:
         return fail(f"supply {vdd:g} V is not positive")
 
+    if args.prefix and not args.prefix.replace("_", "").isalnum():
+        return fail(f"prefix {args.prefix!r} is not a plain name")
     try:
         time, value = read_wrdata(path)
+        time, value = window_from(time, value, args.start)
     except MeasureError as error:
         return fail(str(error))
     try:
@@ -248,7 +261,7 @@ def main(argv=None):
     if math.isnan(result.delay):
         print("uluwa.measure: no dout edge matched an expected edge, so chips were sampled with no delay shift",
               file=sys.stderr)
-    print(format_figures(result))
+    print(format_figures(result, args.prefix))
     return 0
 
 

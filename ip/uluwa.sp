@@ -1,0 +1,21 @@
+.subckt uluwa vdd vss rf_in iref fast dout
+* iref is the bias master's own diode (nbias in the leaves)
+
+* BLOCKS
+xbias vdd vss iref fast ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_bias
+xdetector vdd vss rf_in hold fast iref ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_detector
+xaverager vdd vss hold sig thr fast iref ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_averager
+xpreamp vdd vss sig thr out fast iref ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_preamp
+xschmitt vdd vss out dout uluwa_schmitt
+
+* ESTIMATED WIRE LOADS
+* Routing estimates for the floorplan of the macro, about 0.1 fF/um. They go
+* when the layout is extracted.
+cwire_hold hold vss 5f
+cwire_sig sig vss 3f
+cwire_thr thr vss 5f
+cwire_out out vss 3f
+cwire_dout dout vss 10f
+cwire_iref iref vss 10f
+cwire_fast fast vss 10f
+.ends
