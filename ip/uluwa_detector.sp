@@ -1,0 +1,41 @@
+.subckt uluwa_detector vdd vss rf_in hold fast nbias ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw
+* COUPLING
+* 2.9 pF, large against the diodes' own capacitance on X
+xcouple rf_in x cap_cmim w=44u l=44u
+
+* CLAMP M1 AND ITS REPLICA
+* Replica and clamp share one finger geometry, so the clamp's reverse
+* current is 40 times the replica's 5 nA (50 nA at 100 kb/s).
+xclampsource clampgate pbias vdd vdd sg13_lv_pmos w=0.5u l=5u
+xclampsourcesw clampgate pbias_sw vdd vdd sg13_lv_pmos w=4.5u l=5u ng=9
+xclampreplica clampgate clampgate vss vss sg13_lv_nmos w=0.5u l=0.5u
+xclamp x clampgate vss vss sg13_lv_nmos w=20u l=0.5u ng=40
+* 1 pF. Without it the clamp's gate overlap couples the swing of X into
+* its gate at 0.5 V peak, and the gate sits 0.1 V low on average.
+xclampdecouple clampgate vss cap_cmim w=26u l=26u
+
+* SERIES M2 AND ITS REPLICA
+* A PMOS series device with its gate one V_SG below hold cannot conduct at
+* 100 mV peak, because its gate would have to sit below vss. M2 is an NMOS
+* whose gate is coupled to X and held one replica V_GS above it, so it acts
+* as a diode from X to hold with a lowered threshold. Coupling to X rather
+* than rf_in also carries the clamp's level shift at carrier start.
+xseriessource seriesgate pbias vdd vdd sg13_lv_pmos w=0.5u l=5u
+xseriessourcesw seriesgate pbias_sw vdd vdd sg13_lv_pmos w=4.5u l=5u ng=9
+xseriesreplica seriesgate seriesgate x vss sg13_lv_nmos w=0.5u l=0.5u
+* 0.49 pF, ten times the gate load, so the gate follows X closely
+xgatecouple x seriesgate cap_cmim w=18u l=18u
+* 20 fingers of 0.5u by 0.5u to keep X's load small
+xseries x seriesgate hold vss sg13_lv_nmos w=10u l=0.5u ng=20
+
+* BLEED
+* Uncascoded, because hold sits below 0.1 V at the smallest carrier.
+* 30 nA, plus 70 nA at 100 kb/s. M2's reverse current and the averager's
+* fast bleed add to it while the carrier is off.
+xbleed hold nbias vss vss sg13_lv_nmos w=0.9u l=80u ng=6
+xbleedsw hold nbias_sw vss vss sg13_lv_nmos w=2.1u l=80u ng=14
+
+* HOLD CAPACITOR
+* 0.79 pF, with the node's devices and resistor ends about 1 pF
+xhold hold vss cap_cmim w=23u l=23u
+.ends
