@@ -129,10 +129,23 @@ foreach range 10k 100k
     reset
     let tstop = 5e-6 + $chips * $halfbit
     set tstopv = "$&tstop"
-    tran 1n $tstopv 0 1.5n
-    meas tran holdmean avg v(hold) from=5u to=$tstopv > /dev/null
-    let thrstart = holdmean + $liftv * 1e-3
-    set thrv = "$&thrstart"
+    if $range eq 10k
+      tran 1n $tstopv 0 1.5n
+      meas tran holdmean avg v(hold) from=5u to=$tstopv > /dev/null
+      let thrstart = holdmean + $liftv * 1e-3
+      set thrv = "$&thrstart"
+    else
+      * The 100 kb/s threshold is a fraction of the mean that the bench does
+      * not know, so the start level is carried from each run's end into the
+      * next. Each run is 1.2 time constants, so four runs settle it to 1%.
+      foreach settle 1 2 3 4
+        alterparam thrstart = $thrv
+        reset
+        tran 1n $tstopv 0 1.5n
+        let thrend = v(thr)[length(v(thr)) - 1]
+        set thrv = "$&thrend"
+      end
+    end
 
     * second run for the crossings
     alterparam thrstart = $thrv

@@ -1,7 +1,10 @@
 .subckt uluwa_averager vdd vss hold sig thr fast nbias ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw
 * CARRIER FILTER
-* 0.8 MOhm into the 0.1 pF preamp input puts the pole near 2 MHz
-xfilter hold sig vss rhigh w=0.5u l=67.5u b=3
+* 52 kOhm into the preamp's sig input puts the pole near 2 MHz. That input
+* is about 1.5 pF while the PMOS pairs conduct near ground. Sized for 0.1 pF,
+* the pole fell to 0.15 MHz and its lag, larger on the rise because the
+* crossing sits high on the swing, made 100 kb/s pulses 16% short.
+xfilter hold sig vss rhigh w=0.5u l=16u
 
 * MAIN RESISTOR
 * 27 segments of 1 MOhm, so each end carries only one segment's capacitance
@@ -81,18 +84,38 @@ xswn thr fastb park vss sg13_lv_nmos w=0.15u l=0.13u
 xswp thr fast park vdd sg13_lv_pmos w=0.3u l=0.5u
 
 * LIFT
-* About 0.4 nA into each resistor end from pbias, which the range does not
-* scale. Each gives 10 mV across its own 27 MOhm, and both together give
-* the same across the parallel pair at 10 kb/s. A 0.15u by 20u PMOS gives
-* about 1/13 of a unit.
-xliftthr thr pbias vdd vdd sg13_lv_pmos w=0.15u l=20u
-xliftpark park pbias vdd vdd sg13_lv_pmos w=0.15u l=20u
+* About 0.35 nA into each resistor end from pbias, which the range does not
+* scale. Each gives 10 mV across its own resistor, and both together give
+* the same across the parallel pair at 10 kb/s. The unit's own width at
+* 16 times its length makes 1/16 of a unit. A 0.15u wide device tracked the
+* unit poorly and gave 7 mV at ss and 17 mV at ff.
+xliftthr thr pbias vdd vdd sg13_lv_pmos w=0.5u l=80u
+xliftpark park pbias vdd vdd sg13_lv_pmos w=0.5u l=80u
+
+* FAST-RANGE DIVIDER
+* At 100 kb/s the threshold sits at 0.73 of the mean rather than the whole
+* mean. At 100 mV peak the doubler's output is strongly nonlinear in the
+* carrier, so a threshold at the full mean crosses high on the tank envelope,
+* late on the rise and early on the fall, and high pulses came out 15% short.
+* The divider hangs on the middle of the main resistor, so the lift still
+* sees 26 MOhm and stays near 10 mV. Six segments of 6.4 MOhm, switched at
+* the vss end where the off switch sees only the mean.
+xdivide1 main13 divide1 vss rhigh w=0.5u l=490u b=3
+xdivide2 divide1 divide2 vss rhigh w=0.5u l=490u b=3
+xdivide3 divide2 divide3 vss rhigh w=0.5u l=490u b=3
+xdivide4 divide3 divide4 vss rhigh w=0.5u l=490u b=3
+xdivide5 divide4 divide5 vss rhigh w=0.5u l=490u b=3
+xdivide6 divide5 dividefoot vss rhigh w=0.5u l=490u b=3
+* long, so its off leakage at 10 kb/s moves the mean by a few mV at most
+xdivideswitch dividefoot fast vss vss sg13_lv_nmos w=0.15u l=10u
 
 * FAST BLEED
-* A follower from thr draws more from hold at large carriers, so the fall to
-* thr keeps pace with the rise at 0.5 V. It stays off at 100 mV, where thr
-* is below its V_GS, so the slow fall that the doubler offset needs is kept.
-xfollower hold thr follow vss sg13_lv_nmos w=2u l=0.5u
+* A follower draws more from hold at large carriers, so the fall to thr
+* keeps pace with the rise at 0.5 V. It stays off at 100 mV, where its gate
+* is below V_GS, so the slow fall that the doubler offset needs is kept. Its
+* gate is on the parked capacitor, which holds the full mean in both ranges,
+* because on the divided 100 kb/s threshold it barely conducted at ss, 0 C.
+xfollower hold park follow vss sg13_lv_nmos w=4u l=0.5u ng=2
 * 1 MOhm, and 0.2 MOhm beside it at 100 kb/s
 xfollowslow follow vss vss rhigh w=0.5u l=84u b=3
 xfollowfast follow followfoot vss rhigh w=0.5u l=34.3u b=1

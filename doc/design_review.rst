@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the
+specification, and a second reading of the plan followed. Neither reading
+simulated anything. The table keeps each failing case that held, in our own
+words, with the fix that the circuit now carries and the bench or row that
+shows it. Figures at the typical corner are listed under the table and come
+from the sign-off run named there, on the schematic.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - An NMOS series diode M2 biased from its cathode conducts backwards when
+       the clamp pulls X low, so hold never leaves its rest level at 100 mV.
+     - high
+     - Superseded by S1. M2 is an NMOS whose gate follows X through a cmim
+       and sits one replica V_GS above it, so it is compensated from its
+       anode like M1.
+     - detector bench (detector_hold_100mv, detector_hold_525mv), errors rows
+   * - R2
+     - The averager resistor drawn as one device and the replica put two to
+       three times the planned capacitance on hold, and the fall at 0.5 V
+       became slow.
+     - high
+     - C_hold counts the whole node. The averager resistors are 1 MOhm
+       segments. The bleed and the fast bleed are sized on the measured node.
+     - detector bench (detector_chold_10k, detector_chold_100k,
+       detector_slope_10k, detector_slope_100k), pwd rows
+   * - R3
+     - At 100 kb/s a fixed bleed makes 0.5 V pulses late on the fall and
+       100 mV pulses late on the rise.
+     - high
+     - See S3. A follower from thr adds bleed at large carriers, the carrier
+       filter pole sits near 2 MHz on the real preamp input, and the 100 kb/s
+       threshold is 0.73 of the mean.
+     - detector bench skew rows, pwd_100mv_100k, pwd_500mv_100k
+   * - R4
+     - A lift drawn from the range's mirrors grows tenfold at 100 kb/s and
+       sits above the hold crest at 100 mV.
+     - high
+     - The lift is a fixed PMOS branch on pbias that the range does not
+       switch.
+     - idle bench (quiet_lift_10k, quiet_lift_100k, quiet_dout_10k,
+       quiet_dout_100k)
+   * - R5
+     - The parked 9/10 capacitor keeps a stale average through a 100 kb/s
+       session, and a return to 10 kb/s starts far above the new hold level.
+     - high
+     - The parked part tracks through its own resistor, from hold (see S2).
+     - range_change bench (range_return_errors)
+   * - R6
+     - Tenfold density in the tails moves the IN1 knee with the range while
+       the starved IN3 knee stays, and gm dips at the low takeover.
+     - medium
+     - Every mirror output is a fixed section plus a switched section nine
+       times its size, so densities and knees are the same in both ranges.
+     - gm rows at every corner
+   * - R7
+     - A planted fault with IN3 equal to IP2 moves mid-supply gm by 1.5% and
+       no row catches it.
+     - medium
+     - The planted fault returns the drains of MN5-6 to vdd instead. Mid gm
+       then rises by half and both gm rows fail.
+     - the two stealing_drains_to_vdd faults
+   * - R8
+     - A 10 kb/s chain run of 6,100 carrier cycles could take 4 to 18 CPU
+       minutes, and nine of them would pass the CI aim.
+     - medium
+     - The chain runs once per corner from a settled averager, faults aim at
+       the gm bench, and the README states the measured CPU time and maximum
+       step of one run.
+     - README, CPU time of rx10k_100mv
+   * - S1
+     - A PMOS M2 compensated from its cathode needs its gate below vss at
+       100 mV peak, and hold stays near ground.
+     - high
+     - Confirmed on the detector bench (hold 0.22 mV after 4 us, tt,
+       100 kb/s). Fixed as written under R1.
+     - detector_hold_100mv, errors_100mv rows
+   * - S2
+     - A parked capacitor that hangs on thr through its own resistor still
+       loads thr at 100 kb/s, and a quiet start leaves thr far below the mean
+       after the preamble.
+     - high
+     - Confirmed (thr 0.205 V against a hold mean of 0.329 V after 190 us).
+       The parked resistor runs from hold with its own lift.
+     - range_change bench (range_quiet_start_errors, range_quiet_start_pwd)
+   * - S3
+     - One fixed bleed cannot serve both amplitudes at 100 kb/s, and a
+       static-gate MOS diode gives far less than the planned hold at 100 mV.
+     - high
+     - Held in part. Hold at 100 mV is near 80 mV, with a doubler offset near
+       120 mV against the planned 30 mV, because the compensated diodes
+       conduct backwards at the replica density. The fast bleed follows thr,
+       and the 100 kb/s threshold divider moves the crossing down the tank
+       envelope at 100 mV.
+     - detector bench skew rows, pwd rows at 100 kb/s
+   * - S4
+     - The offset rows allow 15 mV while the lift that holds dout low in
+       quiet is 10 mV.
+     - medium
+     - Two project rows bound the 3-sigma offset at the quiet common mode to
+       7 mV in each range, and two more hold thr - hold in quiet at 7 mV or
+       more at every corner, so passing both keeps dout low.
+     - offset_quiet_10k, offset_quiet_100k, quiet_lift_10k, quiet_lift_100k,
+       quiet_dout rows
