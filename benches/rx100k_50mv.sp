@@ -1,6 +1,6 @@
 rx100k_50mv whole chain at 100 kb/s, 50 mV peak at the detector, pattern segment 0110 after an 8-bit preamble
 .param vtarget=0.04875 fastlevel=1 stoptime=130u
-.param duty=0.5 toggle_one=1 toggle_two=1
+.param duty=0.5 toggle_one=1 toggle_two=2
 .param emf=5m steady=1 thr0=0.1
 .include $ROOT/ip/uluwa.sp
 .include $ROOT/benches/fixtures/coil.sp

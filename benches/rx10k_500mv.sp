@@ -1,6 +1,6 @@
 rx10k_500mv whole chain at 10 kb/s, 500 mV peak at the detector, pattern segment 0110
 .param vtarget=0.5125 fastlevel=0 stoptime=500u
-.param duty=0.5 toggle_one=1 toggle_two=1
+.param duty=0.5 toggle_one=1 toggle_two=2
 .param emf=5m steady=1 thr0=0.1
 .include $ROOT/ip/uluwa.sp
 .include $ROOT/benches/fixtures/coil.sp

@@ -59,7 +59,13 @@ the system and Python packages first and then calls `make test`.
 
 ## Run time
 
-RUN_TIME
+One 10 kb/s chain run (rx10k_100mv at tt_27c_1v20, the deck that the
+final sign-off run wrote, rerun alone under `/usr/bin/time`) took 369 s of
+CPU time (365 s user, 4 s system) on one thread, against a budget of
+10 CPU minutes. That includes the quiet operating point and the three 6 us
+amplitude pre-runs. The pattern run holds 333,508 time points over 500 us,
+and its largest step is 1.5 ns, the limit that the deck sets (about 49
+steps a carrier period). ngspice peaked at 2.0 GB of memory.
 
 ## Layout of the repository
 
