@@ -133,6 +133,22 @@ Lift spread over corners
    preamp also pushes about 0.4 nA into thr. A PMOS of the unit's width and
    16 times its length gives 9.6 mV to 13.0 mV over the three corners.
 
+Quiet start at 100 kb/s still late
+   After a quiet start with fast set in quiet, an 8-bit preamble at 0.5 V
+   peak and 100 kb/s does not settle the 1.48 pF threshold, whose time
+   constant is near 38 us. The first high pulse of the pattern then ends
+   late (range_change bench, 25.4% at tt, 5.9% at ff), and at ss two
+   half-bits are lost. Hanging the parked capacitor on hold removed the
+   worst of it, but the rows range_quiet_start_errors and
+   range_quiet_start_pwd stay open.
+
+Slow fall at 525 mV, ss, 100 kb/s
+   On the detector bench the fall from hold to the divided threshold at
+   525 mV takes 0.50 us longer than the rise at ss_0c_1v08, against a project
+   row of 0.4 us. The whole chain at that corner meets its pulse-width row
+   (9.4%), so the detector row stays open while we look for more bleed at
+   large carriers that does not touch the 100 mV case.
+
 Preamplifier
 ------------
 

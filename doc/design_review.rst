@@ -115,3 +115,60 @@ Findings
        more at every corner, so passing both keeps dout low.
      - offset_quiet_10k, offset_quiet_100k, quiet_lift_10k, quiet_lift_100k,
        quiet_dout rows
+
+Figures at the typical corner
+-----------------------------
+
+All figures are from the schematic at tt_27c_1v20, in the sign-off run that
+CI makes (`signoff run signoff/uluwa.toml`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 20 20
+
+   * - Case
+     - Figure
+     - 10 kb/s
+     - 100 kb/s
+   * - R1
+     - hold at 100 mV peak (detector bench)
+     - 81.7 mV
+     - 62.6 mV
+   * - R1
+     - hold at 525 mV peak (detector bench)
+     - 740 mV
+     - 696 mV
+   * - R2
+     - whole capacitance on hold, quiet (detector bench)
+     - 1.29 pF
+     - 1.82 pF
+   * - R2
+     - slope S of hold after the carrier stops (detector bench)
+     - 0.215 V/us
+     - 0.934 V/us
+   * - R3
+     - rise and fall crossing of sig against thr, 100 mV peak
+     - 1.16 us, 0.62 us
+     - 0.39 us, 0.31 us
+   * - R3
+     - rise and fall crossing of sig against thr, 525 mV peak
+     - 0.57 us, 1.23 us
+     - 0.25 us, 0.60 us
+   * - R4
+     - thr - hold in quiet, whole chain (idle bench)
+     - 10.6 mV
+     - 10.1 mV
+   * - R5
+     - half-bit errors after fast is cleared in the tail of a 100 kb/s
+       pattern, then a 10 kb/s pattern at 500 mV (range_change bench)
+     - 0
+     -
+   * - S2
+     - errors and pulse-width distortion of a 100 kb/s pattern after an
+       8-bit preamble from quiet at 500 mV (range_change bench)
+     -
+     - 0, 25.4%
+
+The capacitance on hold is taken in quiet by an AC measurement. At 100 kb/s
+M2 then conducts at its larger replica current, so part of the coupling
+capacitor appears on hold. We have not measured the node with the carrier on.
