@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 inbias 0 nbias dc 50n
 vfast fastsource 0 {fastlevel*vdd}
 rfast fastsource fast 10k
-xbias vdd 0 nbias fast ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_bias
+xbias vdd 0 nbias fast fast_b ncasc pbias pcasc uluwa_bias
 
 * CARRIER
 * Chips 1 0 0 1 0 1 1 0 from start, 100 ns edges centred on the chip
@@ -26,8 +26,8 @@ bemf emf 0 v = v(amp) * v(envelope) * sin(2*pi*13.56e6*time)
 xcoil emf rf_in coil_match
 
 * DEVICE UNDER TEST
-xdetector vdd 0 rf_in hold fast nbias ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_detector
-xaverager vdd 0 hold sig thr fast nbias ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_averager
+xdetector vdd 0 rf_in hold fast fast_b nbias ncasc pbias pcasc uluwa_detector
+xaverager vdd 0 hold sig thr fast fast_b nbias ncasc pbias pcasc uluwa_averager
 
 * PREAMP INPUT LOAD
 xsigload sig 0 cap_cmim w=8.16u l=8.16u

@@ -10,15 +10,15 @@ vdd vdd 0 {vdd}
 iref_slow vdd nbias_slow 50n
 vfast_slow fast_drive_slow 0 0
 rfast_slow fast_drive_slow fast_slow 10k
-xbias_slow vdd 0 nbias_slow fast_slow ncasc_slow nbias_sw_slow ncasc_sw_slow pbias_slow pcasc_slow pbias_sw_slow pcasc_sw_slow uluwa_bias
-xpreamp_slow vdd 0 inp inn out_slow fast_slow nbias_slow ncasc_slow nbias_sw_slow ncasc_sw_slow pbias_slow pcasc_slow pbias_sw_slow pcasc_sw_slow uluwa_preamp
+xbias_slow vdd 0 nbias_slow fast_slow fast_b_slow ncasc_slow pbias_slow pcasc_slow uluwa_bias
+xpreamp_slow vdd 0 inp inn out_slow fast_slow fast_b_slow nbias_slow ncasc_slow pbias_slow pcasc_slow uluwa_preamp
 vout_slow out_slow 0 {vdd/2}
 
 iref_fast vdd nbias_fast 50n
 vfast_fast fast_drive_fast 0 {vdd}
 rfast_fast fast_drive_fast fast_fast 10k
-xbias_fast vdd 0 nbias_fast fast_fast ncasc_fast nbias_sw_fast ncasc_sw_fast pbias_fast pcasc_fast pbias_sw_fast pcasc_sw_fast uluwa_bias
-xpreamp_fast vdd 0 inp inn out_fast fast_fast nbias_fast ncasc_fast nbias_sw_fast ncasc_sw_fast pbias_fast pcasc_fast pbias_sw_fast pcasc_sw_fast uluwa_preamp
+xbias_fast vdd 0 nbias_fast fast_fast fast_b_fast ncasc_fast pbias_fast pcasc_fast uluwa_bias
+xpreamp_fast vdd 0 inp inn out_fast fast_fast fast_b_fast nbias_fast ncasc_fast pbias_fast pcasc_fast uluwa_preamp
 vout_fast out_fast 0 {vdd/2}
 
 * INPUTS

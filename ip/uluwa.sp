@@ -2,10 +2,10 @@
 * iref is the bias master's own diode (nbias in the leaves)
 
 * BLOCKS
-xbias vdd vss iref fast ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_bias
-xdetector vdd vss rf_in hold fast iref ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_detector
-xaverager vdd vss hold sig thr fast iref ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_averager
-xpreamp vdd vss sig thr out fast iref ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw uluwa_preamp
+xbias vdd vss iref fast fast_b ncasc pbias pcasc uluwa_bias
+xdetector vdd vss rf_in hold fast fast_b iref ncasc pbias pcasc uluwa_detector
+xaverager vdd vss hold sig thr fast fast_b iref ncasc pbias pcasc uluwa_averager
+xpreamp vdd vss sig thr out fast fast_b iref ncasc pbias pcasc uluwa_preamp
 xschmitt vdd vss out dout uluwa_schmitt
 
 * ESTIMATED WIRE LOADS

@@ -1,4 +1,4 @@
-.subckt uluwa_averager vdd vss hold sig thr fast nbias ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw
+.subckt uluwa_averager vdd vss hold sig thr fast fast_b nbias ncasc pbias pcasc
 * CARRIER FILTER
 * 52 kOhm into the preamp's sig input puts the pole near 2 MHz. That input
 * is about 1.5 pF while the PMOS pairs conduct near ground. Sized for 0.1 pF,
@@ -76,11 +76,9 @@ xpark27 park26 park vss rhigh w=0.5u l=84u b=3
 xparkcap park vss cap_cmim w=94.2u l=94.2u
 
 * RANGE SWITCH
-xinvp fastb fast vdd vdd sg13_lv_pmos w=0.3u l=1u
-xinvn fastb fast vss vss sg13_lv_nmos w=0.3u l=1u
 * Minimum NMOS, because its gate sits at vdd at 10 kb/s and tunnelling
 * from a 0.15 um2 gate added 7 mV to the lift at ff and 70 C.
-xswn thr fastb park vss sg13_lv_nmos w=0.15u l=0.13u
+xswn thr fast_b park vss sg13_lv_nmos w=0.15u l=0.13u
 xswp thr fast park vdd sg13_lv_pmos w=0.3u l=0.5u
 
 * LIFT

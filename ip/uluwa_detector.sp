@@ -1,4 +1,4 @@
-.subckt uluwa_detector vdd vss rf_in hold fast nbias ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw
+.subckt uluwa_detector vdd vss rf_in hold fast fast_b nbias ncasc pbias pcasc
 * COUPLING
 * 2.9 pF, large against the diodes' own capacitance on X
 xcouple rf_in x cap_cmim w=44u l=44u
@@ -7,7 +7,8 @@ xcouple rf_in x cap_cmim w=44u l=44u
 * Replica and clamp share one finger geometry, so the clamp's reverse
 * current is 40 times the replica's 5 nA (50 nA at 100 kb/s).
 xclampsource clampgate pbias vdd vdd sg13_lv_pmos w=0.5u l=5u
-xclampsourcesw clampgate pbias_sw vdd vdd sg13_lv_pmos w=4.5u l=5u ng=9
+xclampsourcesw clampmid pbias vdd vdd sg13_lv_pmos w=4.5u l=5u ng=9
+xclampswitch clampgate fast_b clampmid vdd sg13_lv_pmos w=0.3u l=1u
 xclampreplica clampgate clampgate vss vss sg13_lv_nmos w=0.5u l=0.5u
 xclamp x clampgate vss vss sg13_lv_nmos w=20u l=0.5u ng=40
 * 1 pF. Without it the clamp's gate overlap couples the swing of X into
@@ -21,7 +22,8 @@ xclampdecouple clampgate vss cap_cmim w=26u l=26u
 * as a diode from X to hold with a lowered threshold. Coupling to X rather
 * than rf_in also carries the clamp's level shift at carrier start.
 xseriessource seriesgate pbias vdd vdd sg13_lv_pmos w=0.5u l=5u
-xseriessourcesw seriesgate pbias_sw vdd vdd sg13_lv_pmos w=4.5u l=5u ng=9
+xseriessourcesw seriesmid pbias vdd vdd sg13_lv_pmos w=4.5u l=5u ng=9
+xseriesswitch seriesgate fast_b seriesmid vdd sg13_lv_pmos w=0.3u l=1u
 xseriesreplica seriesgate seriesgate x vss sg13_lv_nmos w=0.5u l=0.5u
 * 0.49 pF, ten times the gate load, so the gate follows X closely
 xgatecouple x seriesgate cap_cmim w=18u l=18u
@@ -33,7 +35,9 @@ xseries x seriesgate hold vss sg13_lv_nmos w=10u l=0.5u ng=20
 * 30 nA, plus 70 nA at 100 kb/s. M2's reverse current and the averager's
 * fast bleed add to it while the carrier is off.
 xbleed hold nbias vss vss sg13_lv_nmos w=0.9u l=80u ng=6
-xbleedsw hold nbias_sw vss vss sg13_lv_nmos w=2.1u l=80u ng=14
+xbleedsw bleedmid nbias vss vss sg13_lv_nmos w=2.1u l=80u ng=14
+* wide and short, so hold keeps its headroom at the smallest carrier
+xbleedswitch hold fast bleedmid vss sg13_lv_nmos w=1u l=0.5u
 
 * HOLD CAPACITOR
 * 0.79 pF, with the node's devices and resistor ends about 1 pF

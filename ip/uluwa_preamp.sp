@@ -1,4 +1,4 @@
-.subckt uluwa_preamp vdd vss inp inn out fast nbias ncasc nbias_sw ncasc_sw pbias pcasc pbias_sw pcasc_sw
+.subckt uluwa_preamp vdd vss inp inn out fast fast_b nbias ncasc pbias pcasc
 * NMOS PAIRS
 * Input stage after "An Adaptive Biased Single-Stage CMOS Operational
 * Amplifier with a Novel Rail-to-Rail Constant-gm Input Stage", section 2.
@@ -30,51 +30,57 @@ xmp5 tail_n2 inp tail_p3 vdd sg13_lv_pmos w=0.9u l=1u
 xmp6 tail_n2 inn tail_p3 vdd sg13_lv_pmos w=0.9u l=1u
 
 * NMOS TAILS
+* Every 9-unit section keeps its gate on the bias line and is switched in
+* its drain path, so raising fast moves no charge on nbias or ncasc. An off
+* section's drain falls to vss, and the switch above it then sits with a
+* negative VGS and leaks a few pA.
 * IN1, 4 units, uncascoded for a soft knee
 xin1 tail_n1 nbias vss vss sg13_lv_nmos w=0.6u l=80u ng=4
-* The switched section has no cascode to cut it off, so a series switch and
-* a pull-up do. Without them it leaks 7 nA into the 20 nA tail at ff, 70 C.
-xin1_sw in1_mid_sw nbias_sw vss vss sg13_lv_nmos w=5.4u l=80u ng=36
+xin1_sw in1_mid_sw nbias vss vss sg13_lv_nmos w=5.4u l=80u ng=36
 xin1_switch tail_n1 fast in1_mid_sw vss sg13_lv_nmos w=0.3u l=1u
-xin1_pull in1_mid_sw fast vdd vdd sg13_lv_pmos w=0.15u l=1u
 
 * IN2, 4 units
 xin2 in2_mid nbias vss vss sg13_lv_nmos w=0.6u l=80u ng=4
 xin2_casc tail_n2 ncasc in2_mid vss sg13_lv_nmos w=0.6u l=10u ng=4
-xin2_sw in2_mid_sw nbias_sw vss vss sg13_lv_nmos w=5.4u l=80u ng=36
-xin2_casc_sw tail_n2 ncasc_sw in2_mid_sw vss sg13_lv_nmos w=5.4u l=10u ng=36
-xin2_pull in2_mid_sw fast vdd vdd sg13_lv_pmos w=0.15u l=1u
+xin2_sw in2_mid_sw nbias vss vss sg13_lv_nmos w=5.4u l=80u ng=36
+xin2_switch in2_top_sw fast in2_mid_sw vss sg13_lv_nmos w=0.3u l=1u
+xin2_casc_sw tail_n2 ncasc in2_top_sw vss sg13_lv_nmos w=5.4u l=10u ng=36
 
 * IN3, 5 units, 25% above IP2 so that MN5-6 empty the MP3-4 tail
 xin3 in3_mid nbias vss vss sg13_lv_nmos w=0.75u l=80u ng=5
 xin3_casc tail_n3 ncasc in3_mid vss sg13_lv_nmos w=0.75u l=10u ng=5
-xin3_sw in3_mid_sw nbias_sw vss vss sg13_lv_nmos w=6.75u l=80u ng=45
-xin3_casc_sw tail_n3 ncasc_sw in3_mid_sw vss sg13_lv_nmos w=6.75u l=10u ng=45
-xin3_pull in3_mid_sw fast vdd vdd sg13_lv_pmos w=0.15u l=1u
+xin3_sw in3_mid_sw nbias vss vss sg13_lv_nmos w=6.75u l=80u ng=45
+xin3_switch in3_top_sw fast in3_mid_sw vss sg13_lv_nmos w=0.3u l=1u
+xin3_casc_sw tail_n3 ncasc in3_top_sw vss sg13_lv_nmos w=6.75u l=10u ng=45
 
 * PMOS TAILS
 * IP1, 4 units, uncascoded
 xip1 tail_p1 pbias vdd vdd sg13_lv_pmos w=2u l=5u ng=4
-xip1_sw tail_p1 pbias_sw vdd vdd sg13_lv_pmos w=18u l=5u ng=36
+xip1_sw ip1_mid_sw pbias vdd vdd sg13_lv_pmos w=18u l=5u ng=36
+xip1_switch tail_p1 fast_b ip1_mid_sw vdd sg13_lv_pmos w=0.6u l=1u
 
 * IP2, 4 units
 xip2 ip2_mid pbias vdd vdd sg13_lv_pmos w=2u l=5u ng=4
 xip2_casc tail_p2 pcasc ip2_mid vdd sg13_lv_pmos w=4u l=1.25u ng=4
-xip2_sw ip2_mid_sw pbias_sw vdd vdd sg13_lv_pmos w=18u l=5u ng=36
-xip2_casc_sw tail_p2 pcasc_sw ip2_mid_sw vdd sg13_lv_pmos w=36u l=1.25u ng=36
+xip2_sw ip2_mid_sw pbias vdd vdd sg13_lv_pmos w=18u l=5u ng=36
+xip2_switch ip2_top_sw fast_b ip2_mid_sw vdd sg13_lv_pmos w=0.6u l=1u
+xip2_casc_sw tail_p2 pcasc ip2_top_sw vdd sg13_lv_pmos w=36u l=1.25u ng=36
 
 * IP3, 5 units, 25% above IN2
 xip3 ip3_mid pbias vdd vdd sg13_lv_pmos w=2.5u l=5u ng=5
 xip3_casc tail_p3 pcasc ip3_mid vdd sg13_lv_pmos w=5u l=1.25u ng=5
-xip3_sw ip3_mid_sw pbias_sw vdd vdd sg13_lv_pmos w=22.5u l=5u ng=45
-xip3_casc_sw tail_p3 pcasc_sw ip3_mid_sw vdd sg13_lv_pmos w=45u l=1.25u ng=45
+xip3_sw ip3_mid_sw pbias vdd vdd sg13_lv_pmos w=22.5u l=5u ng=45
+xip3_switch ip3_top_sw fast_b ip3_mid_sw vdd sg13_lv_pmos w=0.6u l=1u
+xip3_casc_sw tail_p3 pcasc ip3_top_sw vdd sg13_lv_pmos w=45u l=1.25u ng=45
 
 * SUMMER TOP SOURCES
 * 10 units, the largest NMOS-pair current (40 nA) plus 10 nA for the cascode
 xtop_left top_left pbias vdd vdd sg13_lv_pmos w=5u l=5u ng=10
-xtop_left_sw top_left pbias_sw vdd vdd sg13_lv_pmos w=45u l=5u ng=90
+xtop_left_sw top_left_mid_sw pbias vdd vdd sg13_lv_pmos w=45u l=5u ng=90
+xtop_left_switch top_left fast_b top_left_mid_sw vdd sg13_lv_pmos w=1u l=1u
 xtop_right top_right pbias vdd vdd sg13_lv_pmos w=5u l=5u ng=10
-xtop_right_sw top_right pbias_sw vdd vdd sg13_lv_pmos w=45u l=5u ng=90
+xtop_right_sw top_right_mid_sw pbias vdd vdd sg13_lv_pmos w=45u l=5u ng=90
+xtop_right_switch top_right fast_b top_right_mid_sw vdd sg13_lv_pmos w=1u l=1u
 
 * SUMMER CASCODES
 * The folding nodes must sit lower than pcasc would put them, or the NMOS
@@ -87,9 +93,9 @@ xtop_right_sw top_right pbias_sw vdd vdd sg13_lv_pmos w=45u l=5u ng=90
 xfold_bias_top fold_bias_mid fold_bias_mid vdd vdd sg13_lv_pmos w=0.5u l=5u
 xfold_bias fold_bias fold_bias fold_bias_mid vdd sg13_lv_pmos w=10u l=1.25u ng=10
 xfold_bias_sink fold_bias nbias vss vss sg13_lv_nmos w=0.15u l=80u
-xfold_bias_sink_sw fold_bias_sw_mid nbias_sw vss vss sg13_lv_nmos w=0.45u l=80u ng=3
-xfold_bias_casc_sw fold_bias ncasc_sw fold_bias_sw_mid vss sg13_lv_nmos w=0.45u l=10u ng=3
-xfold_bias_pull fold_bias_sw_mid fast vdd vdd sg13_lv_pmos w=0.15u l=1u
+xfold_bias_sink_sw fold_bias_mid_sw nbias vss vss sg13_lv_nmos w=0.45u l=80u ng=3
+xfold_bias_switch fold_bias_top_sw fast fold_bias_mid_sw vss sg13_lv_nmos w=0.3u l=1u
+xfold_bias_casc_sw fold_bias ncasc fold_bias_top_sw vss sg13_lv_nmos w=0.45u l=10u ng=3
 xfold_left mirror fold_bias top_left vdd sg13_lv_pmos w=4u l=1.25u ng=4
 xfold_right out fold_bias top_right vdd sg13_lv_pmos w=4u l=1.25u ng=4
 
@@ -103,7 +109,4 @@ xcasc_left mirror mirror bottom_left vss sg13_lv_nmos w=4u l=2u ng=2
 xcasc_right out mirror bottom_right vss sg13_lv_nmos w=4u l=2u ng=2
 xsink_left bottom_left mirror vss vss sg13_lv_nmos w=1u l=40u
 xsink_right bottom_right mirror vss vss sg13_lv_nmos w=1u l=40u
-
-* WIRE LOAD
-xwire_out out vss cap_cmim w=2u l=2u
 .ends
