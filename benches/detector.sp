@@ -1,109 +1,94 @@
-detector and averager with carrier steps through the coil
+detector and averager in the whole chain, carrier steps through the coil
+.param vtarget=0.1 fastlevel=0 duty=0.5 toggle_one=1 toggle_two=2 halfbit=50u start=50u probeac=0
+.include $ROOT/ip/uluwa.sp
 .include $ROOT/benches/fixtures/coil.sp
-.param emf=5m fastlevel=0 calib=1 thrstart=0.05 start=5u halfbit=5u
-.csparam supply={vdd}
+.include $ROOT/benches/fixtures/receiver.sp
 
-* SUPPLY, BIAS AND RANGE
-vdd vdd 0 {vdd}
-inbias 0 nbias dc 50n
-vfast fastsource 0 {fastlevel*vdd}
-rfast fastsource fast 10k
-xbias vdd 0 nbias fast fast_b ncasc pbias pcasc uluwa_bias
-
-* CARRIER
-* Chips 1 0 0 1 0 1 1 0 from start, 100 ns edges centred on the chip
-* boundaries. The calibration runs hold the envelope at one instead.
-vamp amp 0 dc {emf}
-vcalib calib 0 dc {calib}
-vpattern pattern 0 pwl(0 0 {start-50n} 0 {start+50n} 1
+* ENVELOPE
+* Chips 1 0 0 1 0 1 1 0 from start, 100 ns edges centred on the chip boundaries
+venvelope envelope 0 pwl(0 0 {start-50n} 0 {start+50n} 1
 + {start+halfbit-50n} 1 {start+halfbit+50n} 0
 + {start+3*halfbit-50n} 0 {start+3*halfbit+50n} 1
 + {start+4*halfbit-50n} 1 {start+4*halfbit+50n} 0
 + {start+5*halfbit-50n} 0 {start+5*halfbit+50n} 1
 + {start+7*halfbit-50n} 1 {start+7*halfbit+50n} 0)
-benvelope envelope 0 v = v(calib) > 0.5 ? 1 : v(pattern)
-bemf emf 0 v = v(amp) * v(envelope) * sin(2*pi*13.56e6*time)
-xcoil emf rf_in coil_match
-
-* DEVICE UNDER TEST
-xdetector vdd 0 rf_in hold fast fast_b nbias ncasc pbias pcasc uluwa_detector
-xaverager vdd 0 hold sig thr fast fast_b nbias ncasc pbias pcasc uluwa_averager
-
-* PREAMP INPUT LOAD
-xsigload sig 0 cap_cmim w=8.16u l=8.16u
-xthrload thr 0 cap_cmim w=8.16u l=8.16u
 
 * PROBES
-iprobe 0 hold dc 0 ac 1
-bdifference difference 0 v = v(sig) - v(thr)
-
-* The averager's nodes start at the level the deck computes for each run.
-.ic v(thr)={thrstart} v(xaverager.park)={thrstart}
+iprobe 0 xdut.hold dc 0 ac {probeac}
+bdifference difference 0 v = v(xdut.sig) - v(xdut.thr)
 
 .control
 set num_threads=1
-save hold thr sig rf_in difference
+save xdut.hold xdut.thr xdut.park xdut.sig rf_in difference
 
-* QUIET LEVELS AND HOLD CAPACITANCE
-* An AC current of 1 A into hold gives C = imag(1/v(hold)) / (2 pi f).
-alterparam calib=0
+* QUIET LEVELS, HOLD CAPACITANCE AND AVERAGER
+* An AC current of 1 A into hold gives C = imag(1/v(hold)) / (2 pi f). With
+* hold forced at 0.2 V and 1 V of AC, the averager's transfer to thr is
+* d / (1 + j w tau) at low frequency, which gives the divide ratio d and the
+* time constant tau in bits.
 foreach range 10k 100k
   if $range eq 10k
     alterparam fastlevel=0
+    set rate = 10e3
   else
     alterparam fastlevel=1
+    set rate = 100e3
   end
+  alterparam rforce = 1e15
+  alterparam forceon = 0
+  alterparam forceac = 0
+  alterparam probeac = 1
   reset
   op
-  let lift = (v(thr) - v(hold)) * 1000
-  if $range eq 10k
-    set lift10k = "$&lift"
-  else
-    set lift100k = "$&lift"
-  end
+  let lift = (v(xdut.thr) - v(xdut.hold)) * 1000
   echo "thr_hold_{$range}_mv = $&lift"
   ac lin 1 1meg 1meg
-  let chold = imag(1/v(hold)) / (2*pi*1e6) * 1e12
+  let chold = imag(1/v(xdut.hold)) / (2*pi*1e6) * 1e12
   echo "chold_{$range}_pf = $&chold"
+
+  alterparam probeac = 0
+  alterparam rforce = 1
+  alterparam vforce = 0.2
+  alterparam forceac = 1
+  reset
+  let frequency = $rate / 500
+  set frequency_value = "$&frequency"
+  ac lin 1 $frequency_value $frequency_value
+  let divide = real(v(xdut.thr))
+  let tau_bits = -imag(v(xdut.thr)) / real(v(xdut.thr)) / (2*pi*frequency) * $rate
+  echo "divide_{$range} = $&divide"
+  echo "tau_{$range}_bits = $&tau_bits"
+  alterparam forceac = 0
+  alterparam rforce = 1e15
 end
 
 * CARRIER CALIBRATION AND CROSSINGS
-* The EMF is scaled twice from a 4 us run with the carrier held on, since
-* the detector loads the tank a little. The threshold then starts from the
-* mean of hold over a Manchester-balanced stretch of a first pattern run.
+* The shared calibration scales the EMF from runs with the carrier held on,
+* and finds the averager's settled levels for Manchester data. Each crossing
+* run starts like a chain run, with one quiet chip and the averager at the
+* crest that it reaches at the end of a high chip.
 foreach range 10k 100k
   if $range eq 10k
     alterparam fastlevel=0
     alterparam halfbit=50u
-    set halfbit = 50e-6
-    set chips = 2
+    set half_value = 50e-6
     set lone = 0
     set last = 0
-    set liftv = $lift10k
   else
     alterparam fastlevel=1
     alterparam halfbit=5u
-    set halfbit = 5e-6
-    set chips = 8
+    set half_value = 5e-6
     set lone = 3
     set last = 6
-    set liftv = $lift100k
   end
+  set share_value = 0.5
   foreach target 100 525
-    let e = $target * 1e-3 / 20
-    set emfv = "$&e"
-    alterparam calib=1
-    foreach pass 1 2 3
-      alterparam emf = $emfv
-      reset
-      tran 1n 4u 0 1.5n
-      meas tran peak max v(rf_in) from=3.5u to=4u > /dev/null
-      meas tran holdon avg v(hold) from=3.5u to=4u > /dev/null
-      let e = $emfv * $target * 1e-3 / peak
-      set emfv = "$&e"
-    end
-    let peakmv = peak * 1000
-    let holdmv = holdon * 1000
+    let goal_value = $target * 1e-3
+    set goal = "$&goal_value"
+    source $ROOT/benches/fixtures/calibrate.sp
+
+    let peakmv = $peak_value * 1000
+    let holdmv = $hold_on_value * 1000
     let voff = 2 * peakmv - holdmv
     echo "vdet_{$target}mv_{$range}_mv = $&peakmv"
     echo "hold_{$target}mv_{$range}_mv = $&holdmv"
@@ -116,43 +101,36 @@ foreach range 10k 100k
         echo "voff_100mv_mv = $&voff"
       end
     end
-    let high = holdon * 0.8
-    let low = holdon * 0.5
+
+    * steady carrier: thr settles where hold is forced to its carrier level
+    alterparam vforce = $hold_on_value
+    alterparam rforce = 1
+    reset
+    op
+    let margin = (v(xdut.hold) - v(xdut.thr)) * 1000
+    echo "steady_margin_{$target}mv_{$range}_mv = $&margin"
+
+    let high = $hold_on_value * 0.8
+    let low = $hold_on_value * 0.5
     set highv = "$&high"
     set lowv = "$&low"
 
-    * first run for the threshold level
-    let thrstart = holdon / 2 + $liftv * 1e-3
-    set thrv = "$&thrstart"
-    alterparam calib=0
-    alterparam thrstart = $thrv
+    * crossing run
+    alterparam emf = $emf_now
+    alterparam steady = 0
+    alterparam pattern = 1
+    alterparam thr0 = $thr_crest
+    alterparam park0 = $park_crest
+    let release = $mean_value + 0.5 * ($hold_on_value - $mean_value)
+    set release_value = $&release
+    alterparam vforce = $release_value
+    alterparam rforce = 1e15
+    alterparam forceon = 1
+    alterparam start = $half_value
     reset
-    let tstop = 5e-6 + $chips * $halfbit
-    set tstopv = "$&tstop"
-    if $range eq 10k
-      tran 1n $tstopv 0 1.5n
-      meas tran holdmean avg v(hold) from=5u to=$tstopv > /dev/null
-      let thrstart = holdmean + $liftv * 1e-3
-      set thrv = "$&thrstart"
-    else
-      * The 100 kb/s threshold is a fraction of the mean that the bench does
-      * not know, so the start level is carried from each run's end into the
-      * next. Each run is 1.2 time constants, so four runs settle it to 1%.
-      foreach settle 1 2 3 4
-        alterparam thrstart = $thrv
-        reset
-        tran 1n $tstopv 0 1.5n
-        let thrend = v(thr)[length(v(thr)) - 1]
-        set thrv = "$&thrend"
-      end
-    end
-
-    * second run for the crossings
-    alterparam thrstart = $thrv
-    reset
-    let ton = 5e-6 + $lone * $halfbit
-    let toff = ton + $halfbit
-    let tend = 5e-6 + ($last + 1) * $halfbit
+    let ton = ($lone + 1) * $half_value
+    let toff = ton + $half_value
+    let tend = ($last + 2) * $half_value
     let tstop = tend + 5e-6
     set tonv = "$&ton"
     set toffv = "$&toff"
@@ -172,8 +150,8 @@ foreach range 10k 100k
     if $target eq 525
       let thigh = 0
       let tlow = 0
-      meas tran thigh when v(hold)=$highv fall=1 from=$tendv > /dev/null
-      meas tran tlow when v(hold)=$lowv fall=1 from=$tendv > /dev/null
+      meas tran thigh when v(xdut.hold)=$highv fall=1 from=$tendv > /dev/null
+      meas tran tlow when v(xdut.hold)=$lowv fall=1 from=$tendv > /dev/null
       let slope = ($highv - $lowv) / (tlow - thigh) * 1e-6
       echo "slope_{$range}_v_per_us = $&slope"
     end

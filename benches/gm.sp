@@ -1,25 +1,21 @@
 preamp input-stage gm over the common mode
-* RANGES
-* one bias and preamp a range, outputs held at mid-supply
+.param fastlevel=0
+.include $ROOT/ip/uluwa_bias.sp
+
+* BIAS AND PREAMP
+* output held at mid-supply, one range a pass
 vdd vdd 0 {vdd}
 * Iteration limits raised. At the default, two points of the ss sweep
 * settled on a false solution after gmin stepping failed.
 .option itl1=1000 itl2=1000
 .csparam supply={vdd}
 
-iref_slow vdd nbias_slow 50n
-vfast_slow fast_drive_slow 0 0
-rfast_slow fast_drive_slow fast_slow 10k
-xbias_slow vdd 0 nbias_slow fast_slow fast_b_slow ncasc_slow pbias_slow pcasc_slow uluwa_bias
-xpreamp_slow vdd 0 inp inn out_slow fast_slow fast_b_slow nbias_slow ncasc_slow pbias_slow pcasc_slow uluwa_preamp
-vout_slow out_slow 0 {vdd/2}
-
-iref_fast vdd nbias_fast 50n
-vfast_fast fast_drive_fast 0 {vdd}
-rfast_fast fast_drive_fast fast_fast 10k
-xbias_fast vdd 0 nbias_fast fast_fast fast_b_fast ncasc_fast pbias_fast pcasc_fast uluwa_bias
-xpreamp_fast vdd 0 inp inn out_fast fast_fast fast_b_fast nbias_fast ncasc_fast pbias_fast pcasc_fast uluwa_preamp
-vout_fast out_fast 0 {vdd/2}
+iref vdd nbias 50n
+vfast fast_drive 0 {fastlevel*vdd}
+rfast fast_drive fast 10k
+xbias vdd 0 nbias fast fast_b ncasc pbias pcasc uluwa_bias
+xpreamp vdd 0 inp inn out fast fast_b nbias ncasc pbias pcasc uluwa_preamp
+vout out 0 {vdd/2}
 
 * INPUTS
 * inp and inn sit half the step either side of the common mode
@@ -31,15 +27,23 @@ vstep_n cm inn 0.5m
 set num_threads=1
 let stop=supply-0.1
 let half=supply/2
-dc vcm 0.1 $&stop 0.01
-alter vstep_p dc=-0.5m
-alter vstep_n dc=-0.5m
-dc vcm 0.1 $&stop 0.01
+
+* The sweeps of the two passes land in plots dc1 to dc4.
+foreach level 0 1
+  alterparam fastlevel = $level
+  reset
+  alter vstep_p dc=0.5m
+  alter vstep_n dc=0.5m
+  dc vcm 0.1 $&stop 0.01
+  alter vstep_p dc=-0.5m
+  alter vstep_n dc=-0.5m
+  dc vcm 0.1 $&stop 0.01
+end
 
 * gm from the output current change over the 2 mV differential swing
 * A missing mid-supply point leaves index -1, and the run fails.
-let gm_slow=(dc1.vout_slow#branch-dc2.vout_slow#branch)/2m
-let gm_fast=(dc1.vout_fast#branch-dc2.vout_fast#branch)/2m
+let gm_slow=(dc1.vout#branch-dc2.vout#branch)/2m
+let gm_fast=(dc3.vout#branch-dc4.vout#branch)/2m
 let common=dc1.v(cm)
 let index=0
 let mid_index=-1

@@ -1,24 +1,18 @@
 preamp input offset at three common modes and at the quiet level
-* RANGES
-* one bias, preamp and Schmitt load a range
+.param fastlevel=0
 vdd vdd 0 {vdd}
 .csparam supply={vdd}
 * iteration limits raised for the DC sweeps
 .option itl1=1000 itl2=1000
 
-iref_slow vdd nbias_slow 50n
-vfast_slow fast_drive_slow 0 0
-rfast_slow fast_drive_slow fast_slow 10k
-xbias_slow vdd 0 nbias_slow fast_slow fast_b_slow ncasc_slow pbias_slow pcasc_slow uluwa_bias
-xpreamp_slow vdd 0 inp inn out_slow fast_slow fast_b_slow nbias_slow ncasc_slow pbias_slow pcasc_slow uluwa_preamp
-xschmitt_slow vdd 0 out_slow dout_slow uluwa_schmitt
-
-iref_fast vdd nbias_fast 50n
-vfast_fast fast_drive_fast 0 {vdd}
-rfast_fast fast_drive_fast fast_fast 10k
-xbias_fast vdd 0 nbias_fast fast_fast fast_b_fast ncasc_fast pbias_fast pcasc_fast uluwa_bias
-xpreamp_fast vdd 0 inp inn out_fast fast_fast fast_b_fast nbias_fast ncasc_fast pbias_fast pcasc_fast uluwa_preamp
-xschmitt_fast vdd 0 out_fast dout_fast uluwa_schmitt
+* BIAS, PREAMP AND SCHMITT LOAD
+* One copy serves both ranges, so a mismatch sample is the same die in both.
+iref vdd nbias 50n
+vfast fast_drive 0 {fastlevel*vdd}
+rfast fast_drive fast 10k
+xbias vdd 0 nbias fast fast_b ncasc pbias pcasc uluwa_bias
+xpreamp vdd 0 inp inn out fast fast_b nbias ncasc pbias pcasc uluwa_preamp
+xschmitt vdd 0 out dout uluwa_schmitt
 
 * INPUTS
 * The differential input vd is split evenly about the common mode. For the
@@ -30,90 +24,55 @@ eminus cm inn vd 0 0.5
 
 .control
 set num_threads=1
-let half=supply/2
-let high=supply-0.1
+let half = supply/2
+let high = supply - 0.1
 
-* The first rising crossing is interpolated here, since meas would print
-* its own figures. Counting the points below half fails where the Schmitt
-* flip leaves a false point after the crossing, as in one ss sample.
-* An output that never crosses leaves an index out of range, and the run fails.
-alter vcm dc=0.1
-dc vdiff -25m 25m 0.2m
-let y=v(out_slow)-half
-let k=0
-while y[k] < 0
-  let k=k+1
-end
-let k=k-1
-let vos_10k_low_mv=1000*(v(vd)[k]-y[k]*(v(vd)[k+1]-v(vd)[k])/(y[k+1]-y[k]))
-echo "vos_10k_low_mv = $&vos_10k_low_mv"
-let y=v(out_fast)-half
-let k=0
-while y[k] < 0
-  let k=k+1
-end
-let k=k-1
-let vos_100k_low_mv=1000*(v(vd)[k]-y[k]*(v(vd)[k+1]-v(vd)[k])/(y[k+1]-y[k]))
-echo "vos_100k_low_mv = $&vos_100k_low_mv"
+* CASES
+* common mode, share of vd on each input and sweep start, one entry a case
+let case_cm = vector(4)
+let case_cm[0] = 0.1
+let case_cm[1] = half
+let case_cm[2] = high
+let case_cm[3] = 10m
+compose case_plus values 0.5 0.5 0.5 1
+compose case_minus values 0.5 0.5 0.5 0
+let case_start = vector(4)*0 - 25m
+let case_start[3] = -15m
 
-alter vcm dc=$&half
-dc vdiff -25m 25m 0.2m
-let y=v(out_slow)-half
-let k=0
-while y[k] < 0
-  let k=k+1
-end
-let k=k-1
-let vos_10k_mid_mv=1000*(v(vd)[k]-y[k]*(v(vd)[k+1]-v(vd)[k])/(y[k+1]-y[k]))
-echo "vos_10k_mid_mv = $&vos_10k_mid_mv"
-let y=v(out_fast)-half
-let k=0
-while y[k] < 0
-  let k=k+1
-end
-let k=k-1
-let vos_100k_mid_mv=1000*(v(vd)[k]-y[k]*(v(vd)[k+1]-v(vd)[k])/(y[k+1]-y[k]))
-echo "vos_100k_mid_mv = $&vos_100k_mid_mv"
+* A range change goes through alterparam and reset, which also clears every
+* alter, so each case sets its own sources.
+set level = 0
+foreach rate 10k 100k
+  alterparam fastlevel = $level
+  reset
+  let index = 0
+  foreach case low mid high quiet
+    let cm = case_cm[index]
+    let plus = case_plus[index]
+    let minus = case_minus[index]
+    let start = case_start[index]
+    alter vcm dc=$&cm
+    alter eplus gain=$&plus
+    alter eminus gain=$&minus
+    dc vdiff $&start 25m 0.2m
 
-alter vcm dc=$&high
-dc vdiff -25m 25m 0.2m
-let y=v(out_slow)-half
-let k=0
-while y[k] < 0
-  let k=k+1
+    * The first rising crossing is interpolated here, since meas would print
+    * its own figures. Counting the points below half fails where the
+    * Schmitt flip leaves a false point after the crossing, as in one ss
+    * sample. An output that never crosses leaves an index out of range, and
+    * the run fails. A second, finer sweep would cost more than it saves,
+    * since the operating point at the start of each sweep dominates.
+    let y = v(out) - half
+    let k = 0
+    while y[k] < 0
+      let k = k + 1
+    end
+    let k = k - 1
+    let vos_mv = 1000*(v(vd)[k] - y[k]*(v(vd)[k+1] - v(vd)[k])/(y[k+1] - y[k]))
+    echo "vos_{$rate}_{$case}_mv = $&vos_mv"
+    let index = index + 1
+  end
+  set level = 1
 end
-let k=k-1
-let vos_10k_high_mv=1000*(v(vd)[k]-y[k]*(v(vd)[k+1]-v(vd)[k])/(y[k+1]-y[k]))
-echo "vos_10k_high_mv = $&vos_10k_high_mv"
-let y=v(out_fast)-half
-let k=0
-while y[k] < 0
-  let k=k+1
-end
-let k=k-1
-let vos_100k_high_mv=1000*(v(vd)[k]-y[k]*(v(vd)[k+1]-v(vd)[k])/(y[k+1]-y[k]))
-echo "vos_100k_high_mv = $&vos_100k_high_mv"
-
-* QUIET LEVEL
-alter vcm dc=10m
-alter eplus gain=1
-alter eminus gain=0
-dc vdiff -15m 25m 0.2m
-let y=v(out_slow)-half
-let k=0
-while y[k] < 0
-  let k=k+1
-end
-let k=k-1
-let vos_10k_quiet_mv=1000*(v(vd)[k]-y[k]*(v(vd)[k+1]-v(vd)[k])/(y[k+1]-y[k]))
-echo "vos_10k_quiet_mv = $&vos_10k_quiet_mv"
-let y=v(out_fast)-half
-let k=0
-while y[k] < 0
-  let k=k+1
-end
-let k=k-1
-let vos_100k_quiet_mv=1000*(v(vd)[k]-y[k]*(v(vd)[k+1]-v(vd)[k])/(y[k+1]-y[k]))
-echo "vos_100k_quiet_mv = $&vos_100k_quiet_mv"
 .endc
 .end

@@ -7,9 +7,9 @@ xdut vdd 0 in out uluwa_schmitt
 set num_threads=1
 let half=supply/2
 dc vin 0 1.4 1m
-meas dc vup when v(out)=half rise=1
+meas dc vup when v(out)=half rise=1 > /dev/null
 dc vin 1.4 0 -1m
-meas dc vdn when v(out)=half fall=1
+meas dc vdn when v(out)=half fall=1 > /dev/null
 let hyst_mv=(dc1.vup-dc2.vdn)*1000
 echo "hyst_mv = $&hyst_mv"
 .endc

@@ -28,6 +28,23 @@ Wide devices ran off the unit current
    Every multi-unit mirror device is now drawn as unit-width fingers (ng equal
    to the unit count).
 
+Switched gate lines starved the bias after a range change
+   With fast low, the first bias held the switched gate lines (nbias_sw,
+   pbias_sw, ncasc_sw, pcasc_sw) at the rails, and about 1600 um2 of NMOS gate
+   and 790 um2 of PMOS gate hung on them. Raising fast shared that charge
+   with the live lines. nbias fell from 0.26 V to 0.11 V, ncasc from 0.47 V to
+   0.11 V and pbias rose from 0.89 V to 1.13 V, and the lines took 115 to
+   131 us to recover at the 50 nA reference. The lift collapsed meanwhile and
+   dout went high for about 39 us in quiet. Every section now keeps its gate
+   on the live line and is switched in its drain path by fast or fast_b, so
+   a range change moves charge only on the fast pin. The pass devices and
+   the pull-ups of the old scheme are gone. An off section pulls its own
+   drain to the rail, and the switch above it then sits with a reverse
+   gate-source voltage. After the change the gm bench gave 7.1% and 6.7%
+   (tt_27c_1v20), 6.6% and 9.2% (ss_0c_1v08) and 10.5% and 6.7%
+   (ff_70c_1v32) for the 10 kb/s and 100 kb/s ranges, and the idle bench gave
+   0.215 uA and 1.79 uA at tt, all on the schematic.
+
 Density scaling rejected
    We tried scaling the master's density tenfold instead of switching sections.
    The units then reached VGS = 0.55 V at 50 nA, in strong inversion, which moves
@@ -226,3 +243,532 @@ Figures lost between analyses
    new analysis opens a new plot, so the vectors vanished after the first
    reset and the calibration silently did not happen. The deck now carries
    every figure that crosses an analysis in a control variable.
+
+Crossings and mismatch
+----------------------
+
+The main corners move process, supply, temperature and passives together.
+We also ran each block's shortest bench once at the crossings that the
+specified ranges allow, outside CI. They are extra corners in a
+configuration of their own, which includes the main configuration, so
+every row of that configuration is judged there as well. Each figure below
+came from
+
+::
+
+   signoff sim signoff/crossings/uluwa_crossings.toml BENCH --corner NAME --samples 0 --out FOLDER
+
+with ``--schematic`` added where the table says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - rhigh, cmim, HBT
+   * - ss_0c_1v08 (main set)
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - ss_0c_1v32
+     - ss
+     - 1.32 V
+     - 0 C
+     - wcs
+   * - ff_70c_1v08
+     - ff
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - ss_0c_1v08_bcs
+     - ss
+     - 1.08 V
+     - 0 C
+     - bcs
+   * - ss_70c_1v08_bcs
+     - ss
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - ff_70c_1v32_wcs
+     - ff
+     - 1.32 V
+     - 70 C
+     - wcs
+   * - sf_27c_1v20
+     - sf
+     - 1.2 V
+     - 27 C
+     - typical
+   * - fs_27c_1v20
+     - fs
+     - 1.2 V
+     - 27 C
+     - typical
+
+
+The schmitt, gm and offset runs were made first. The gm and offset runs
+simulated the drawn preamp core extracted (capacitance only) with the other
+blocks as schematics, since the main configuration now gives the core its
+layout. The schmitt bench holds no preamp. Figures are the schematic's
+otherwise. ss_0c_1v08_bcs gives the same figures as ss_0c_1v08 on these
+three benches, because none of them holds a resistor or capacitor of the
+kit.
+
+.. list-table:: Block benches, drawn core extracted in gm and offset
+   :header-rows: 1
+
+   * - Figure
+     - ss_0c_1v08
+     - ss_0c_1v32
+     - ff_70c_1v08
+     - ss_0c_1v08_bcs
+     - ss_70c_1v08_bcs
+     - ff_70c_1v32_wcs
+     - sf_27c_1v20
+     - fs_27c_1v20
+   * - schmitt hyst_mv
+     - 191
+     - 202
+     - 122
+     - 191
+     - 162
+     - 139
+     - 161
+     - 169
+   * - gm gm_dev_10k_pct
+     - 8.77
+     - 9.35
+     - 11.7
+     - 8.77
+     - 6.85
+     - 11.8
+     - 8.5
+     - 7.57
+   * - gm gm_dev_100k_pct
+     - 11.1
+     - 11.2
+     - 8.46
+     - 11.1
+     - 8.34
+     - 8.59
+     - 7.33
+     - 7.28
+   * - offset vos_10k_low_mv
+     - 0.856
+     - 1.23
+     - 1.19
+     - 0.856
+     - 0.933
+     - 1.43
+     - 1.02
+     - 0.98
+   * - offset vos_10k_mid_mv
+     - 0.836
+     - 1.16
+     - 1.11
+     - 0.836
+     - 0.965
+     - 1.24
+     - 0.999
+     - 0.93
+   * - offset vos_10k_high_mv
+     - 0.792
+     - 1.04
+     - 1.14
+     - 0.792
+     - 0.937
+     - 1.18
+     - 0.865
+     - 0.938
+   * - offset vos_10k_quiet_mv
+     - 0.871
+     - 1.26
+     - 1.14
+     - 0.871
+     - 0.982
+     - 1.38
+     - 1.07
+     - 1
+   * - offset vos_100k_low_mv
+     - -0.25
+     - 0.0641
+     - -0.333
+     - -0.25
+     - -0.404
+     - -0.0304
+     - -0.0832
+     - -0.0461
+   * - offset vos_100k_mid_mv
+     - -0.0773
+     - 0.188
+     - -0.14
+     - -0.0773
+     - -0.16
+     - 0.0815
+     - 0.0721
+     - 0.0941
+   * - offset vos_100k_high_mv
+     - 0.098
+     - 0.304
+     - 0.12
+     - 0.098
+     - 0.0888
+     - 0.298
+     - 0.227
+     - 0.275
+   * - offset vos_100k_quiet_mv
+     - -0.254
+     - 0.0647
+     - -0.759
+     - -0.254
+     - -0.72
+     - 0.922
+     - -0.0927
+     - -0.0591
+
+
+The detector, idle and 100 kb/s chain benches ran last, on the tree as it
+stood after the latest detector and averager changes in the working copy,
+with ``--schematic``, so every block including the preamp is a schematic
+there. With the drawn core extracted, one 100 kb/s chain run takes about
+23 minutes instead of 3 to 4. The detector bench took 12 and 11 minutes at
+the two slow, cold corners, and we did not run it at the other six.
+
+.. list-table:: Detector, idle and 100 kb/s chain, schematic
+   :header-rows: 1
+
+   * - Figure
+     - ss_0c_1v08
+     - ss_0c_1v32
+     - ff_70c_1v08
+     - ss_0c_1v08_bcs
+     - ss_70c_1v08_bcs
+     - ff_70c_1v32_wcs
+     - sf_27c_1v20
+     - fs_27c_1v20
+   * - rx100k_100mv errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rx100k_100mv pwd_pct
+     - 1.92
+     - 1.78
+     - 2.36
+     - 4.75
+     - 3.98
+     - 14.1
+     - 3.8
+     - 1.35
+   * - rx100k_500mv errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rx100k_500mv pwd_pct
+     - 7.99
+     - 7.29
+     - 4.06
+     - 6.73
+     - 5.16
+     - 4.16
+     - 5.33
+     - 6.17
+   * - idle idd_10k_ua
+     - 0.227
+     - 0.23
+     - 0.271
+     - 0.23
+     - 0.235
+     - 0.252
+     - 0.226
+     - 0.223
+   * - idle idd_100k_ua
+     - 1.76
+     - 1.78
+     - 2.54
+     - 1.76
+     - 1.92
+     - 2.1
+     - 1.78
+     - 1.86
+   * - idle thr_hold_10k_mv
+     - 7.1
+     - 7.71
+     - 8.02
+     - 5.82
+     - 6.1
+     - 15.9
+     - 9.1
+     - 7.19
+   * - idle thr_hold_100k_mv
+     - 7.46
+     - 8.12
+     - 9.64
+     - 6.05
+     - 6.29
+     - 18
+     - 10
+     - 7.6
+   * - idle dout_fast_raised_mv
+     - 1.08e+03
+     - 1.32e+03
+     - 1.08e+03
+     - 1.08e+03
+     - 1.08e+03
+     - 1.32e+03
+     - 1.2e+03
+     - 1.2e+03
+   * - idle dout_fast_cleared_mv
+     - < 0.001
+     - < 0.001
+     - 0.00762
+     - < 0.001
+     - < 0.001
+     - 0.00485
+     - 0.00106
+     - < 0.001
+   * - idle ncasc_settle_raised_us
+     - 55.5
+     - 54.8
+     - 59.8
+     - 55.2
+     - 67.6
+     - 60.2
+     - 59.2
+     - 57
+   * - idle ncasc_settle_cleared_us
+     - 64.1
+     - 64.7
+     - 69
+     - 64.8
+     - 78.1
+     - 69.6
+     - 68.7
+     - 67
+   * - idle dout_power_up_10k_mv
+     - 1.08e+03
+     - 1.32e+03
+     - 0.00452
+     - aborted
+     - 1.08e+03
+     - 0.00442
+     - 1.2e+03
+     - 1.2e+03
+   * - idle dout_power_up_100k_mv
+     - 1.08e+03
+     - 1.32e+03
+     - 0.00452
+     - 1.08e+03
+     - 1.08e+03
+     - 0.00441
+     - < 0.001
+     - < 0.001
+   * - detector chold_10k_pf
+     - 1.58
+     - 1.58
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - detector chold_100k_pf
+     - 2.5
+     - 2.5
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - detector tau_10k_bits
+     - 5.84
+     - 5.83
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - detector tau_100k_bits
+     - 5.56
+     - 5.52
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - detector hold_100mv_mv
+     - 88.3
+     - 88.5
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - detector skew_100mv_100k_us
+     - 0.0353
+     - 0.0746
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - detector skew_525mv_100k_us
+     - -0.384
+     - -0.289
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+
+
+Rows missed at the crossings:
+
+- schmitt_hysteresis: 202 mV at ss_0c_1v32 against at most 200 mV. The
+  hysteresis grows with the supply, and at ss it is 191 mV already at
+  1.08 V.
+- pwd_100mv_100k (a row of the specification): 14.1% of a half-bit at
+  ff_70c_1v32_wcs against at most 10%, with no half-bit lost. The quiet
+  lift there is 18.0 mV, because the lift current is fast and hot while
+  rhigh is at wcs, and the raised threshold makes the 100 mV pulses short.
+- quiet_lift_10k and quiet_lift_100k: 6.1 mV and 6.3 mV at
+  ss_70c_1v08_bcs, and 5.8 mV and 6.1 mV at ss_0c_1v08_bcs (read from the
+  log of a voided run), against at least 7 mV. This is the opposite case,
+  a slow lift current into bcs rhigh. Both cases show that the lift still
+  follows the product of the PMOS corner and the resistor corner, which
+  the main corners never cross.
+- quiet_dout_toggle_raised: dout reaches the supply after fast is raised,
+  at every crossing and at the main corners (see below).
+- power_up_dout_10k: the supply (1080 to 1320 mV) at ss_0c_1v08,
+  ss_0c_1v32, ss_70c_1v08_bcs, sf_27c_1v20 and fs_27c_1v20. It held at
+  ff_70c_1v08 and ff_70c_1v32_wcs, and at ss_0c_1v08_bcs the run stopped
+  (see below).
+- power_up_dout_100k: the supply at ss_0c_1v08, ss_0c_1v32,
+  ss_0c_1v08_bcs and ss_70c_1v08_bcs.
+- detector_chold_10k, detector_chold_100k and averager_tau_10k at
+  ss_0c_1v08 and ss_0c_1v32: 1.58 pF and 2.50 pF against 1.5 pF and
+  2.0 pF, and 5.84 bits against at most 5.8 bits. The wcs passives of
+  both corners are the same as in the main set, so these are no crossing
+  effects.
+- The stretch rows of gm (8%) are missed at every crossing but
+  fs_27c_1v20 in at least one range, with a worst of 11.8% at
+  ff_70c_1v32_wcs (10 kb/s). The gm rows themselves (15%) hold everywhere.
+
+Every other row that these benches print held at every crossing. Both
+100 kb/s runs had zero errors everywhere.
+
+Quiet behaviour after range changes and at power-up
+   The idle bench now flips fast in quiet in both directions and powers the
+   macro up from 0 V, every node and the averager capacitors included, with
+   a 10 us supply ramp and fast already at its level. On the schematic at
+   tt_27c_1v20 the bias lines no longer starve when fast is raised. nbias
+   moves by about 13 mV and ncasc by about 28 mV, and the lines settle
+   within 5 mV of their final level after 17 us (nbias), 59 us (ncasc),
+   21 us (pbias) and 24 us (pcasc). Clearing fast gives 18, 68, 26 and
+   33 us. Clearing fast leaves dout low everywhere, and the 30-sample quiet
+   rows hold (see below). The rows on raising fast and on power-up do not
+   hold, and stay open.
+
+dout pulses high when fast is raised
+   For about 0.9 us after fast is raised in quiet, dout goes to the supply
+   (idle bench, dout_fast_raised_mv = 1200 at tt_27c_1v20 on the schematic,
+   and the supply at every crossing). While fast passes mid-supply the
+   preamp's switched sections turn on and kick both inputs up by about
+   20 mV. sig leads thr by about 2 mV for 10 ns, after which thr is above
+   sig again, yet the preamp output keeps rising to the supply and needs
+   about 1 us to come back. The summer is out of balance while its sections
+   switch. A 10 us edge on fast gave the same pulse, so a slower pin edge is
+   no fix. The cure lies in the preamp's switching order, or in holding
+   dout low for a few microseconds after a range change.
+
+dout pulses high at power-up
+   On the schematic at tt_27c_1v20, dout goes high for about 22 us at
+   10 kb/s, about 100 us after the supply ramp. At 50 nA the reference
+   takes about 100 us to charge the gates on nbias, ncasc stays near vss
+   until then, and the preamp output flips while its cascode line comes
+   up. At 100 kb/s the ten times larger sections start the lines in time
+   at tt. On the present tree the row is missed at the crossings listed
+   below. With the drawn core extracted (tt_27c_1v20), dout powers up high
+   and stays at the supply until 3 us after the ramp in the 100 kb/s range,
+   because the preamp output sits near 0.52 V, inside the Schmitt trigger's
+   hysteresis, while the bias starts. During the ramp itself, on the
+   schematic, dout reaches 80 to 230 mV while the supply is below about
+   0.4 V and no gate has a defined output. That figure is printed
+   (dout_ramp_10k_mv, dout_ramp_100k_mv) and gates nothing.
+
+Power-up transient stopped at ss_0c_1v08_bcs
+   The 10 kb/s power-up run of the idle bench stopped at 111 us with a
+   timestep too small on iref, at the moment when the bias lines come up,
+   and the sign-off tool voided the whole idle run at that crossing. The
+   figures in the table for that corner are read from its log, and the
+   10 kb/s power-up figure is missing.
+
+Mismatch
+   The offset bench now holds one bias, preamp and Schmitt load, and an
+   alterparam on fast selects the range, so each mismatch sample is one die
+   in both ranges. Without mismatch it gives the figures of the former
+   two-copy bench to within 1 uV (tt_27c_1v20, schematic). Its
+   30-sample run at tt_27c_1v20 with the preamp as a schematic held every
+   offset row, and took 14.6 CPU minutes.
+
+   With the drawn core extracted, one sample takes about 4.5 CPU minutes instead
+   of 0.55, because the extracted core holds every finger as its own
+   device, so 30 samples would cost about 2.3 CPU hours in CI. A 10-sample
+   run on the extracted core gave a wider spread at 10 kb/s (sigma near
+   2.8 mV against 1.9 mV on the schematic), and offset_quiet_10k reached
+   -8.3 to 8.9 mV at three sigma, outside its 7 mV bound. Ten samples
+   cannot settle that, and the 30-sample run on the extracted core is still
+   to be made.
+
+   The quiet bench is the idle bench's quiet part alone, 100 us a range
+   with steps of up to 1 us. Its 30-sample rows quiet_dout_mismatch_10k and
+   quiet_dout_mismatch_100k held with the drawn core extracted
+   (tt_27c_1v20). dout stayed below 0.13 uV in every sample, and thr - hold
+   ranged from 9.8 mV to 11.4 mV. The 30 samples took 5.0 CPU minutes.
+
+Mismatch records of the 100 kb/s chain
+   We ran rx100k_100mv and rx100k_500mv at tt_27c_1v20 with fixed-seed
+   mismatch samples, outside CI, on the schematic and on the same tree as
+   the late crossing runs. The sign-off tool accepts ``--samples 10``, but
+   each sample takes 3 to 4 CPU minutes, so we ran ``--samples 5`` of each
+   bench. The tool then runs the bench once without mismatch as well.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Errors, worst sample
+        - pwd_pct without mismatch
+        - pwd_pct over 5 samples
+      * - rx100k_100mv
+        - 0
+        - 1.94
+        - 1.14 to 3.87
+      * - rx100k_500mv
+        - 0
+        - 5.70
+        - 4.96 to 6.60
+
+   No sample lost a half-bit, and the worst pulse-width distortion was 3.9%
+   and 6.6% of a half-bit against the 10% row. The median decision delay
+   moved by less than 0.05 us between samples. Ten samples of each are
+   still to be recorded.

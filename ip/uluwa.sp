@@ -4,7 +4,7 @@
 * BLOCKS
 xbias vdd vss iref fast fast_b ncasc pbias pcasc uluwa_bias
 xdetector vdd vss rf_in hold fast fast_b iref ncasc pbias pcasc uluwa_detector
-xaverager vdd vss hold sig thr fast fast_b iref ncasc pbias pcasc uluwa_averager
+xaverager vdd vss hold sig thr park fast fast_b iref ncasc pbias pcasc uluwa_averager
 xpreamp vdd vss sig thr out fast fast_b iref ncasc pbias pcasc uluwa_preamp
 xschmitt vdd vss out dout uluwa_schmitt
 

@@ -1,4 +1,4 @@
-.subckt uluwa_averager vdd vss hold sig thr fast fast_b nbias ncasc pbias pcasc
+.subckt uluwa_averager vdd vss hold sig thr park fast fast_b nbias ncasc pbias pcasc
 * CARRIER FILTER
 * 52 kOhm into the preamp's sig input puts the pole near 2 MHz. That input
 * is about 1.5 pF while the PMOS pairs conduct near ground. Sized for 0.1 pF,
@@ -7,7 +7,8 @@
 xfilter hold sig vss rhigh w=0.5u l=16u
 
 * MAIN RESISTOR
-* 27 segments of 1 MOhm, so each end carries only one segment's capacitance
+* 27 segments of 1 MOhm, so each end carries only one segment's capacitance.
+* Both strings are written out in full and must stay alike segment by segment.
 xmain1 hold main1 vss rhigh w=0.5u l=84u b=3
 xmain2 main1 main2 vss rhigh w=0.5u l=84u b=3
 xmain3 main2 main3 vss rhigh w=0.5u l=84u b=3
@@ -36,15 +37,30 @@ xmain25 main24 main25 vss rhigh w=0.5u l=84u b=3
 xmain26 main25 main26 vss rhigh w=0.5u l=84u b=3
 xmain27 main26 thr vss rhigh w=0.5u l=84u b=3
 
-* FIXED CAPACITOR
-* 1.48 pF, about four bits with 27 MOhm at 100 kb/s
-xthrcap thr vss cap_cmim w=31.4u l=31.4u
+* DIVIDER
+* The threshold sits at 0.73 of the mean in both ranges. Under a steady
+* carrier it then settles below hold, so dout stays high, and at 100 mV peak
+* it crosses lower on the tank envelope, where the doubler's output is
+* strongly nonlinear in the carrier. The divider hangs on the middle of the
+* main resistor, so the lift still sees most of the string.
+xdivide1 main13 divide1 vss rhigh w=0.5u l=490u b=3
+xdivide2 divide1 divide2 vss rhigh w=0.5u l=490u b=3
+xdivide3 divide2 divide3 vss rhigh w=0.5u l=490u b=3
+xdivide4 divide3 divide4 vss rhigh w=0.5u l=490u b=3
+xdivide5 divide4 divide5 vss rhigh w=0.5u l=490u b=3
+xdivide6 divide5 vss vss rhigh w=0.5u l=490u b=3
 
-* PARKED CAPACITOR
-* The 9/10 part keeps tracking hold through its own resistor while the
-* switch is open, so a return to 10 kb/s starts from the present average.
-* It hangs on hold rather than on thr, since from thr it would load the
-* 100 kb/s average. With the switch closed the two resistors act in parallel.
+* FIXED CAPACITOR
+* 0.76 pF. The preamp's thr input adds about 0.7 pF at 100 kb/s bias, and
+* with 1.48 pF here the 100 kb/s time constant came to six bits.
+xthrcap thr vss cap_cmim w=22.5u l=22.5u
+
+* PARKED STRING
+* At 100 kb/s the 9/10 part keeps tracking hold through its own resistor,
+* so a return to 10 kb/s starts from the present average. It hangs on hold
+* rather than on thr, since from thr it would load the 100 kb/s average. At
+* 10 kb/s the park switch cuts it off, or the two strings would act in
+* parallel and halve the time constant.
 xpark1 hold park1 vss rhigh w=0.5u l=84u b=3
 xpark2 park1 park2 vss rhigh w=0.5u l=84u b=3
 xpark3 park2 park3 vss rhigh w=0.5u l=84u b=3
@@ -71,9 +87,11 @@ xpark23 park22 park23 vss rhigh w=0.5u l=84u b=3
 xpark24 park23 park24 vss rhigh w=0.5u l=84u b=3
 xpark25 park24 park25 vss rhigh w=0.5u l=84u b=3
 xpark26 park25 park26 vss rhigh w=0.5u l=84u b=3
-xpark27 park26 park vss rhigh w=0.5u l=84u b=3
-* 13.3 pF, the 9/10 part
-xparkcap park vss cap_cmim w=94.2u l=94.2u
+xpark27 park26 parkfoot vss rhigh w=0.5u l=84u b=3
+xparkswn parkfoot fast park vss sg13_lv_nmos w=0.15u l=0.13u
+xparkswp parkfoot fast_b park vdd sg13_lv_pmos w=0.3u l=0.5u
+* 14 pF, so that with the preamp's input the whole is ten times the 100 kb/s node
+xparkcap park vss cap_cmim w=96.7u l=96.7u
 
 * RANGE SWITCH
 * Minimum NMOS, because its gate sits at vdd at 10 kb/s and tunnelling
@@ -81,41 +99,41 @@ xparkcap park vss cap_cmim w=94.2u l=94.2u
 xswn thr fast_b park vss sg13_lv_nmos w=0.15u l=0.13u
 xswp thr fast park vdd sg13_lv_pmos w=0.3u l=0.5u
 
-* LIFT
-* About 0.35 nA into each resistor end from pbias, which the range does not
-* scale. Each gives 10 mV across its own resistor, and both together give
-* the same across the parallel pair at 10 kb/s. The unit's own width at
-* 16 times its length makes 1/16 of a unit. A 0.15u wide device tracked the
-* unit poorly and gave 7 mV at ss and 17 mV at ff.
-xliftthr thr pbias vdd vdd sg13_lv_pmos w=0.5u l=80u
-xliftpark park pbias vdd vdd sg13_lv_pmos w=0.5u l=80u
+* LIFT REFERENCE
+* The lift current is a voltage across rhigh, so the lift, that current
+* across the string, follows the ratio of two rhigh values and not the
+* resistor corner. A Widlar source on nbias puts n U_T ln of the density
+* ratio across 9 MOhm. It runs near 7 nA at eight unit fingers.
+xliftwidlar liftgate nbias liftsource vss sg13_lv_nmos w=1.2u l=80u ng=8
+xliftdegenerate1 liftsource liftdeg1 vss rhigh w=0.5u l=84u b=3
+xliftdegenerate2 liftdeg1 liftdeg2 vss rhigh w=0.5u l=84u b=3
+xliftdegenerate3 liftdeg2 liftdeg3 vss rhigh w=0.5u l=84u b=3
+xliftdegenerate4 liftdeg3 liftdeg4 vss rhigh w=0.5u l=84u b=3
+xliftdegenerate5 liftdeg4 liftdeg5 vss rhigh w=0.5u l=84u b=3
+xliftdegenerate6 liftdeg5 liftdeg6 vss rhigh w=0.5u l=84u b=3
+xliftdegenerate7 liftdeg6 liftdeg7 vss rhigh w=0.5u l=84u b=3
+xliftdegenerate8 liftdeg7 liftdeg8 vss rhigh w=0.5u l=84u b=3
+xliftdegenerate9 liftdeg8 vss vss rhigh w=0.5u l=84u b=3
+xliftdiode liftgate liftgate vdd vdd sg13_lv_pmos w=0.5u l=5u
 
-* FAST-RANGE DIVIDER
-* At 100 kb/s the threshold sits at 0.73 of the mean rather than the whole
-* mean. At 100 mV peak the doubler's output is strongly nonlinear in the
-* carrier, so a threshold at the full mean crosses high on the tank envelope,
-* late on the rise and early on the fall, and high pulses came out 15% short.
-* The divider hangs on the middle of the main resistor, so the lift still
-* sees 26 MOhm and stays near 10 mV. Six segments of 6.4 MOhm, switched at
-* the vss end where the off switch sees only the mean.
-xdivide1 main13 divide1 vss rhigh w=0.5u l=490u b=3
-xdivide2 divide1 divide2 vss rhigh w=0.5u l=490u b=3
-xdivide3 divide2 divide3 vss rhigh w=0.5u l=490u b=3
-xdivide4 divide3 divide4 vss rhigh w=0.5u l=490u b=3
-xdivide5 divide4 divide5 vss rhigh w=0.5u l=490u b=3
-xdivide6 divide5 dividefoot vss rhigh w=0.5u l=490u b=3
-* long, so its off leakage at 10 kb/s moves the mean by a few mV at most
-xdivideswitch dividefoot fast vss vss sg13_lv_nmos w=0.15u l=10u
+* LIFT
+* 1/32 of the reference branch into each resistor end, about 0.22 nA. At
+* 10 kb/s the parked lift runs through its own string into hold.
+xliftthr thr liftgate vdd vdd sg13_lv_pmos w=0.5u l=160u
+xliftpark parkfoot liftgate vdd vdd sg13_lv_pmos w=0.5u l=160u
 
 * FAST BLEED
 * A follower draws more from hold at large carriers, so the fall to thr
-* keeps pace with the rise at 0.5 V. It stays off at 100 mV, where its gate
-* is below V_GS, so the slow fall that the doubler offset needs is kept. Its
-* gate is on the parked capacitor, which holds the full mean in both ranges,
-* because on the divided 100 kb/s threshold it barely conducted at ss, 0 C.
-xfollower hold park follow vss sg13_lv_nmos w=4u l=0.5u ng=2
-* 1 MOhm, and 0.2 MOhm beside it at 100 kb/s
-xfollowslow follow vss vss rhigh w=0.5u l=84u b=3
-xfollowfast follow followfoot vss rhigh w=0.5u l=34.3u b=1
+* keeps pace with the rise at 0.5 V. It stays nearly off at 100 mV, where
+* its gate is below V_GS. Its gate is on the parked capacitor, the divided
+* threshold at 10 kb/s and the full mean at 100 kb/s, so the 10 kb/s
+* resistor is the smaller one. The wide device keeps V_GS low for the
+* divided gate at ss, 0 C.
+xfollower hold park follow vss sg13_lv_nmos w=8u l=2u ng=4
+* 0.5 MOhm, and 0.15 MOhm beside it at 100 kb/s. At 100 mV the follower is
+* in weak inversion and these hardly set its current, so the small resistor
+* speeds the 0.5 V fall alone.
+xfollowslow follow vss vss rhigh w=0.5u l=42u b=3
+xfollowfast follow followfoot vss rhigh w=0.5u l=25.7u b=1
 xfollowswitch followfoot fast vss vss sg13_lv_nmos w=1u l=0.5u
 .ends

@@ -7,9 +7,10 @@ xmn2 mid in n1 vss sg13_lv_nmos w=0.15u l=2u
 xmn1 n1 in vss vss sg13_lv_nmos w=0.15u l=2u
 
 * FEEDBACK
-* The channel length sets the hysteresis, about 150 mV at l=3u (310 mV at 1u, 70 mV at 8u).
-xmpf p1 mid vss vdd sg13_lv_pmos w=0.15u l=3u
-xmnf n1 mid vdd vss sg13_lv_nmos w=0.15u l=3u
+* The channel length sets the hysteresis, about 155 mV at l=3.25u (310 mV at 1u,
+* 70 mV at 8u). At l=3u it reached 202 mV at ss, 0 C and 1.32 V.
+xmpf p1 mid vss vdd sg13_lv_pmos w=0.15u l=3.25u
+xmnf n1 mid vdd vss sg13_lv_nmos w=0.15u l=3.25u
 
 * OUTPUT INVERTER
 * drives one kit inverter and the dout wire

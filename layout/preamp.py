@@ -1,0 +1,480 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "ip", "uluwa_preamp.sp")
+OUTPUT = os.path.join(ROOT, "build", "layout", "uluwa_preamp.gds")
+
+PORTS = ["vdd", "vss", "inp", "inn", "out", "fast", "fast_b", "nbias", "ncasc", "pbias", "pcasc"]
+
+# Static nets, placed between signal tracks as shields
+QUIET = ["vss", "vdd", "nbias", "ncasc", "pbias", "pcasc", "fast", "fast_b"]
+
+# Nodes where a femtofarad costs delay, kept short and apart
+SENSITIVE = ["top_left", "bottom_right", "mirror", "inp", "top_right", "bottom_left", "out", "inn",
+             "top_left_mid_sw", "fold_bias", "top_right_mid_sw"]
+
+# The sinks take their gate from the top channel, which also holds their
+# drains, so the mirror line does not run down to the bottom of the core.
+GATE_TOP = {"sink_left", "sink_right"}
+
+# LAYERS
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+SUBSTRATE = (40, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+
+# PITCHES
+GRID = 0.005
+TRACK_PITCH = 1.0
+TRACK_WIDTH = 0.2
+STUB_WIDTH = 0.2
+SPINE_PITCH = 1.0
+SPINE_WIDTH = 0.2
+UNIT_SPACE = 0.2
+TAP_WIDTH = 1.0
+TAP_COLUMN_PITCH = 34.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# SCHEMATIC
+def read_devices(path):
+    devices = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) < 6 or not fields[0].startswith("x") or not fields[5].startswith("sg13_lv_"):
+                continue
+            params = dict(re.findall(r"(\w+)=([^\s]+)", line))
+            # Bodies go to the ring and the well, so each must sit on its rail
+            assert fields[4] == ("vss" if fields[5] == "sg13_lv_nmos" else "vdd"), fields[0]
+            devices[fields[0][1:]] = {
+                "drain": fields[1], "gate": fields[2], "source": fields[3],
+                "w": float(params["w"].rstrip("u")), "l": float(params["l"].rstrip("u")),
+                "ng": int(params.get("ng", "1")),
+            }
+    return devices
+
+
+DEVICES = read_devices(SCHEMATIC)
+
+# Single-finger devices that are split in two for a common centroid. The
+# half-width fingers of the stealing pairs shift their threshold, which
+# costs about two points of gm flatness at the slow corner.
+SPLIT = {"mn5": 2, "mn6": 2, "mp5": 2, "mp6": 2, "sink_left": 2, "sink_right": 2}
+
+
+def units_of(name):
+    return SPLIT.get(name, DEVICES[name]["ng"])
+
+
+# PATTERNS
+def sections(small, large):
+    """Interleave the 1-unit and 9-unit sections of one tail on a shared centroid."""
+    count_small = units_of(small)
+    count_large = units_of(large)
+    total = count_small + count_large
+    pairs = count_small // 2
+    odd = count_small % 2
+    length = total + (1 if odd and pairs else 0)
+    half = length // 2
+    places = []
+    for k in range(pairs):
+        left = int((k + 0.5) * half / pairs)
+        places += [left, length - 1 - left]
+    row = [None] * length
+    if odd and pairs:
+        # The odd unit sits one place right of the centre and the innermost
+        # left unit one place further out, so a dummy holds the centre.
+        center = length // 2
+        inner = max(p for p in places if p < center)
+        places[places.index(inner)] = inner - 1
+        places.append(center + 1)
+        row[center] = "dummy"
+    elif odd:
+        places.append(total // 2)
+    for place in places:
+        row[place] = small
+    return [large if item is None else item for item in row]
+
+
+def cross(pattern, names):
+    """ABBA-style row from a letter pattern, one letter a unit."""
+    return [names[letter] for letter in pattern]
+
+
+def check_centroids(row, groups):
+    centroids = []
+    for group in groups:
+        places = [i for i, item in enumerate(row) if item == group]
+        centroids.append(sum(places) / len(places))
+    assert max(centroids) - min(centroids) < 1e-9, (groups, centroids)
+
+
+# TIERS
+# Each tier is one row of rotated units, gate length running vertically.
+# The top sources fill two tiers, the second the point reflection of the
+# first, so every section of both sides has its centroid at the array centre.
+def top_source_row():
+    first = []
+    small_places = {20 * k + 4 for k in range(5)} | {20 * k + 15 for k in range(5)}
+    for i in range(100):
+        side = "left" if i % 2 == 0 else "right"
+        if i in small_places:
+            first.append("top_" + side)
+        else:
+            first.append("top_" + side + "_sw")
+    assert 2 * first.count("top_left") == units_of("top_left")
+    assert 2 * first.count("top_left_sw") == units_of("top_left_sw")
+    return first
+
+
+def build_tiers():
+    tails_n = []
+    for small, large in [("in1", "in1_sw"), ("in2", "in2_sw"), ("in3", "in3_sw")]:
+        row = sections(small, large)
+        check_centroids(row, [small, large])
+        tails_n += row + ["dummy"]
+    sinks = cross("ABBA", {"A": "sink_left", "B": "sink_right"})
+    fold_sink = ["fold_bias_sink_sw", "fold_bias_sink", "fold_bias_sink_sw", "fold_bias_sink_sw"]
+    long_n = ["dummy"] + sinks + ["dummy"] + fold_sink + ["dummy"] + tails_n
+
+    cascodes_n = []
+    for small, large in [("in2_casc", "in2_casc_sw"), ("in3_casc", "in3_casc_sw")]:
+        row = sections(small, large)
+        check_centroids(row, [small, large])
+        cascodes_n += row + ["dummy"]
+    pairs_n = cross("ABCDDCBA", {"A": "mn1", "B": "mn2", "C": "mn3", "D": "mn4"})
+    check_centroids(pairs_n, ["mn1", "mn2", "mn3", "mn4"])
+    stealing_n = cross("ABBA", {"A": "mn5", "B": "mn6"})
+    mirror_n = cross("ABBA", {"A": "casc_left", "B": "casc_right"})
+    switches_n = ["in1_switch", "in2_switch", "in3_switch", "fold_bias_switch"]
+    short_n = (["dummy"] + mirror_n + ["dummy"] + pairs_n + ["dummy"] + stealing_n + ["dummy"]
+               + switches_n + ["dummy"] + ["fold_bias_casc_sw"] * 3 + ["dummy"] + cascodes_n)
+
+    # IP1 rides on the top-source tiers, half in each, and keeps their point
+    # symmetry, which leaves the three PMOS tiers of 5 um units equally long.
+    ip1 = sections("ip1", "ip1_sw")
+    check_centroids(ip1, ["ip1", "ip1_sw"])
+    first = top_source_row()
+    top_a = ["dummy"] + first + ["dummy"] + ip1[:20] + ["dummy"]
+    top_b = list(reversed(top_a))
+    check_centroids(top_a + top_b, ["top_left", "top_left_sw", "top_right", "top_right_sw", "ip1", "ip1_sw"])
+
+    tails_p = []
+    for small, large in [("ip2", "ip2_sw"), ("ip3", "ip3_sw")]:
+        row = sections(small, large)
+        check_centroids(row, [small, large])
+        tails_p += row + ["dummy"]
+    tail_tier = ["dummy"] + tails_p + ["fold_bias_top", "dummy"]
+
+    casc_p = []
+    row = sections("ip2_casc", "ip2_casc_sw")
+    check_centroids(row, ["ip2_casc", "ip2_casc_sw"])
+    casc_p += row + ["dummy"]
+    fold = cross("ABBAABBA", {"A": "fold_left", "B": "fold_right"})
+    check_centroids(fold, ["fold_left", "fold_right"])
+    casc_tier = ["dummy"] + fold + ["dummy"] + ["fold_bias"] * 10 + ["dummy"] + casc_p
+
+    row = sections("ip3_casc", "ip3_casc_sw")
+    check_centroids(row, ["ip3_casc", "ip3_casc_sw"])
+    pairs_p = cross("ABCDDCBA", {"A": "mp1", "B": "mp2", "C": "mp3", "D": "mp4"})
+    stealing_p = cross("ABBA", {"A": "mp5", "B": "mp6"})
+    for group in (pairs_p, stealing_p, stealing_n, mirror_n, sinks):
+        check_centroids(group, sorted(set(group)))
+    switches_p = ["ip1_switch", "ip2_switch", "ip3_switch", "top_left_switch", "top_right_switch"]
+    short_p = (["dummy"] + pairs_p + ["dummy"] + stealing_p + ["dummy"] + switches_p + ["dummy"]
+               + row + ["dummy"])
+
+    nmos = [("n", long_n, True), ("n", short_n, True)]
+    pmos = [("p", short_p, False), ("p", casc_tier, False), ("p", top_a, False),
+            ("p", top_b, False), ("p", tail_tier, False)]
+    return nmos, pmos
+
+
+# DRAWING
+class Drawer:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("uluwa_preamp")
+        self.layers = {}
+        self.units = {}
+        self.tracks = []  # net, y, right end
+        self.spine_points = {}  # net to its via heights
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(spec[0], spec[1])
+        return self.layers[spec]
+
+    def box(self, spec, x0, y0, x1, y1, cell=None):
+        target = cell or self.top
+        target.shapes(self.layer(spec)).insert(
+            db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def square(self, spec, x, y, size, cell=None):
+        self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2, cell)
+
+    # UNITS
+    def unit(self, kind, width, length, gate_top=False):
+        key = (kind, width, length, gate_top)
+        if key in self.units:
+            return self.units[key]
+        pcell = self.layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev",
+                                        {"w": "%gu" % width, "l": "%gu" % length, "ng": 1})
+        if pcell is None:
+            sys.exit("preamp: the SG13_dev PCells are not loaded (set KLAYOUT_PATH)")
+        cell = self.layout.create_cell("unit_%s_%s_%s%s" % (kind, ("%g" % width).replace(".", "p"),
+                                                            ("%g" % length).replace(".", "p"),
+                                                            "_gate_top" if gate_top else ""))
+        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+        stripes = sorted((s.shape().dbbox().transformed(s.dtrans())
+                          for s in pcell.begin_shapes_rec(self.layer(METAL1))), key=lambda b: b.left)
+        poly = db.DBox()
+        for s in pcell.begin_shapes_rec(self.layer(POLY)):
+            poly += s.shape().dbbox().transformed(s.dtrans())
+        source, drain = stripes[0], stripes[-1]
+        terminals = {}
+        for name, stripe in (("bottom", source), ("top", drain)):
+            x, y = stripe.center().x, stripe.center().y
+            self.square(METAL1, x, y, 0.31, cell)
+            self.square(VIA1, x, y, 0.19, cell)
+            terminals[name] = (x, y)
+        # Gate contact below the poly end, kept clear of the source or drain pad
+        gx, gy = (poly.right - 0.35 if gate_top else poly.left + 0.35), -0.33
+        self.box(POLY, gx - 0.15, gy - 0.15, gx + 0.15, poly.bottom, cell)
+        self.square(CONT, gx, gy, 0.16, cell)
+        self.square(METAL1, gx, gy, 0.31, cell)
+        self.square(VIA1, gx, gy, 0.19, cell)
+        terminals["gate"] = (gx, gy)
+        core = db.DBox()
+        for spec in (ACTIV, POLY, METAL1):
+            for s in cell.begin_shapes_rec(self.layer(spec)):
+                core += s.shape().dbbox().transformed(s.dtrans())
+        info = {"cell": cell, "core": core, "terminals": terminals}
+        self.units[key] = info
+        return info
+
+    # TAPS
+    def tap(self, kind, x0, y0, x1, y1, inset=0.0):
+        # Where strips meet, the PCells stop short and bare diffusion and
+        # Metal1 close the gap, because abutting PCells put their contacts
+        # and Metal1 ends too close together.
+        self.box(ACTIV, x0, y0, x1, y1)
+        self.box(METAL1, x0, y0, x1, y1)
+        if kind == "p":
+            self.box(PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+            self.box(SUBSTRATE, x0, y0, x1, y1)
+        if x1 - x0 >= y1 - y0:
+            x0, x1 = x0 + inset, x1 - inset
+        else:
+            y0, y1 = y0 + inset, y1 - inset
+        params = {"w": "%gu" % snap(x1 - x0), "l": "%gu" % snap(y1 - y0)}
+        tie = self.layout.create_cell("ptap1" if kind == "p" else "ntap1", "SG13_dev", params)
+        self.top.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DVector(snap(x0), snap(y0)))))
+
+    def stack_to_metal3(self, x, y):
+        self.square(VIA1, x, y, 0.19)
+        self.square(METAL2, x, y, 0.4)
+        self.square(VIA2, x, y, 0.19)
+        self.square(METAL3, x, y, 0.4)
+
+
+def draw():
+    drawer = Drawer()
+    nmos, pmos = build_tiers()
+    # Sensitive spines sit next to the core, a static spine between each two
+    nets = sorted({d[k] for d in DEVICES.values() for k in ("drain", "gate", "source")} | set(PORTS))
+    middle = [n for n in nets if n not in QUIET and n not in SENSITIVE]
+    nets = middle[:]
+    for i, net in enumerate(reversed(SENSITIVE)):
+        nets.append(net)
+        if i < len(QUIET):
+            nets.append(QUIET[i])
+    spine_x = {net: i * SPINE_PITCH for i, net in enumerate(nets)}
+    region_x0 = len(nets) * SPINE_PITCH + 2.0
+
+    # FLOORPLAN
+    y = 0.0
+    regions = []
+    for kind, tiers in (("n", nmos), ("p", pmos)):
+        ring_y0 = y
+        tier_records = []
+        y += TAP_WIDTH + 0.8
+        for tier_kind, row, columns in tiers:
+            record = place_tier(drawer, tier_kind, row, region_x0 + TAP_WIDTH + 1.0, y, columns)
+            tier_records.append(record)
+            y = record["y1"] + 0.8
+            if (tier_kind, row, columns) != tiers[-1]:
+                record["strip"] = y
+                y += TAP_WIDTH + 0.8
+        ring_y1 = y + TAP_WIDTH
+        regions.append((kind, ring_y0, ring_y1, tier_records))
+        y = ring_y1 + 3.0
+    region_x1 = max(max(r["x1"] for r in recs) for _, _, _, recs in regions) + 1.0
+
+    # RINGS AND STRIPS
+    for kind, ring_y0, ring_y1, records in regions:
+        net = "vss" if kind == "n" else "vdd"
+        tie = "p" if kind == "n" else "n"
+        x0, x1 = region_x0, region_x1 + TAP_WIDTH
+        drawer.tap(tie, x0, ring_y0, x1, ring_y0 + TAP_WIDTH)
+        drawer.tap(tie, x0, ring_y1 - TAP_WIDTH, x1, ring_y1)
+        drawer.tap(tie, x0, ring_y0 + TAP_WIDTH, x0 + TAP_WIDTH, ring_y1 - TAP_WIDTH, 0.4)
+        drawer.tap(tie, x1 - TAP_WIDTH, ring_y0 + TAP_WIDTH, x1, ring_y1 - TAP_WIDTH, 0.4)
+        straps = [ring_y0 + TAP_WIDTH / 2, ring_y1 - TAP_WIDTH / 2]
+        for record in records:
+            if "strip" in record:
+                strip = record["strip"]
+                drawer.tap(tie, x0 + TAP_WIDTH, strip, x1 - TAP_WIDTH, strip + TAP_WIDTH, 0.4)
+                straps.append(strip + TAP_WIDTH / 2)
+            # Columns across the NMOS tiers keep every point of an 80 um
+            # channel, and of the tiers between wide channels, within LU.b
+            # reach of a tie.
+            for cx in record["columns"]:
+                drawer.tap(tie, cx - TAP_WIDTH / 2, record["y0"] - 0.8, cx + TAP_WIDTH / 2, record["y1"] + 0.8, 0.4)
+        for sy in straps:
+            drawer.stack_to_metal3(x0 + TAP_WIDTH / 2, sy)
+            drawer.box(METAL3, spine_x[net] - 0.15, sy - 0.2, x0 + TAP_WIDTH / 2, sy + 0.2)
+            drawer.square(VIA3, spine_x[net], sy, 0.19)
+            drawer.spine_points.setdefault(net, []).append(sy)
+        if kind == "p":
+            drawer.box(NWELL, x0 - 0.5, ring_y0 - 0.5, x1 + 0.5, ring_y1 + 0.5)
+
+    # TRACKS AND SPINES
+    for net, ty, tx1 in drawer.tracks:
+        drawer.box(METAL3, spine_x[net] - 0.15, ty - TRACK_WIDTH / 2, tx1 + 0.15, ty + TRACK_WIDTH / 2)
+        drawer.square(VIA3, spine_x[net], ty, 0.19)
+        drawer.spine_points.setdefault(net, []).append(ty)
+    half = SPINE_WIDTH / 2
+    for net in nets:
+        points = drawer.spine_points[net]
+        x = spine_x[net]
+        low = min(points) - 0.15
+        high = max(max(points) + 0.15, low + 1.2)
+        drawer.box(METAL4, x - half, low, x + half, high)
+        if net in PORTS:
+            drawer.box(METAL4_PIN, x - half, low, x + half, low + 1.0)
+            drawer.top.shapes(drawer.layer(METAL4_TEXT)).insert(
+                db.DText(net, db.DTrans(db.DVector(x, low + 0.5))))
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    drawer.layout.write(OUTPUT)
+    print("preamp: wrote %s" % OUTPUT)
+
+
+def shielded(nets):
+    """Track order with a static net between two signal nets where one is left."""
+    quiet = [n for n in nets if n in QUIET]
+    signal = sorted((n for n in nets if n not in QUIET),
+                    key=lambda n: SENSITIVE.index(n) if n in SENSITIVE else len(SENSITIVE))
+    order = []
+    while signal or quiet:
+        if signal:
+            order.append(signal.pop(0))
+        if quiet:
+            order.append(quiet.pop(0))
+    return order
+
+
+def place_tier(drawer, kind, row, x_start, y_start, columns):
+    supply = "vss" if kind == "n" else "vdd"
+
+    def nets_of(device):
+        if device is None:
+            return {"bottom": supply, "gate": supply, "top": supply}
+        d = DEVICES[device]
+        return {"bottom": d["source"], "gate": d["gate"], "top": d["drain"]}
+
+    def gate_side(device):
+        return "top" if device in GATE_TOP else "bottom"
+
+    bottom_nets, top_nets = [], []
+    for name in row:
+        device = None if name == "dummy" else name
+        n = nets_of(device)
+        for key, side in (("bottom", "bottom"), ("gate", gate_side(device)), ("top", "top")):
+            target = bottom_nets if side == "bottom" else top_nets
+            if n[key] not in target:
+                target.append(n[key])
+    bottom_nets = shielded(bottom_nets)
+    top_nets = shielded(top_nets)
+    y_bottom = y_start + TRACK_WIDTH / 2 + (len(bottom_nets) - 1) * TRACK_PITCH + 0.5
+
+    # Units are rotated a quarter turn, so the source end sits at the bottom
+    # and the gate contact on the right.
+    placed = []
+    x = x_start
+    column_xs = []
+    next_column = x_start + TAP_COLUMN_PITCH / 2 if columns else None
+    for name in row:
+        device = name if name != "dummy" else None
+        if device:
+            template = device
+        else:
+            neighbour = placed[-1]["template"] if placed else None
+            template = neighbour or next(n for n in row if n != "dummy")
+        d = DEVICES[template]
+        width = snap(d["w"] / units_of(template))
+        unit = drawer.unit(kind, width, d["l"], device in GATE_TOP)
+        core = unit["core"]
+        if next_column is not None and x + (core.top - core.bottom) > next_column - TAP_WIDTH / 2 - 0.6:
+            column_xs.append(next_column)
+            x = next_column + TAP_WIDTH / 2 + 0.6
+            next_column += TAP_COLUMN_PITCH
+        trans = db.DCplxTrans(1.0, 90.0, False, db.DVector(x + core.top, y_bottom - core.left))
+        drawer.top.insert(db.DCellInstArray(unit["cell"].cell_index(), trans))
+        placed.append({"device": device, "template": template, "trans": trans, "unit": unit})
+        x += (core.top - core.bottom) + UNIT_SPACE
+    x_end = x - UNIT_SPACE
+    height = max(p["unit"]["core"].right - p["unit"]["core"].left for p in placed)
+
+    bottom_y = {net: y_bottom - 0.5 - i * TRACK_PITCH for i, net in enumerate(bottom_nets)}
+    top_y = {net: y_bottom + height + 0.5 + i * TRACK_PITCH for i, net in enumerate(top_nets)}
+    reach = {}
+    for p in placed:
+        n = nets_of(p["device"])
+        for key in ("bottom", "gate", "top"):
+            local = p["unit"]["terminals"][key]
+            point = p["trans"] * db.DPoint(*local)
+            net = n[key]
+            if key == "top" or (key == "gate" and p["device"] in GATE_TOP):
+                ty = top_y[net]
+                drawer.box(METAL2, point.x - STUB_WIDTH / 2, point.y - 0.145, point.x + STUB_WIDTH / 2, ty + 0.145)
+                reach[("top", net)] = max(reach.get(("top", net), 0), point.x)
+            else:
+                ty = bottom_y[net]
+                drawer.box(METAL2, point.x - STUB_WIDTH / 2, ty - 0.145, point.x + STUB_WIDTH / 2, point.y + 0.145)
+                reach[("bottom", net)] = max(reach.get(("bottom", net), 0), point.x)
+            drawer.square(VIA2, point.x, ty, 0.19)
+    for net, ty in bottom_y.items():
+        drawer.tracks.append((net, ty, reach[("bottom", net)]))
+    for net, ty in top_y.items():
+        drawer.tracks.append((net, ty, reach[("top", net)]))
+    if kind == "p":
+        drawer.box(PSD, x_start - 0.3, y_bottom - 0.6, x_end + 0.3, y_bottom + height + 0.3)
+    y0 = y_start
+    y1 = y_bottom + height + 0.5 + (len(top_nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
+    return {"x1": x_end, "y0": y0, "y1": y1, "columns": column_xs if columns else []}
+
+
+draw()
