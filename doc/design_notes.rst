@@ -166,6 +166,56 @@ Slow fall at 525 mV, ss, 100 kb/s
    (9.4%), so the detector row stays open while we look for more bleed at
    large carriers that does not touch the 100 mV case.
 
+Parked string halved the 10 kb/s time constant
+   With the parked string hung on hold, the main and parked resistors acted
+   in parallel at 10 kb/s, 13.5 MOhm into 14.8 pF, about two bits. A switch
+   at the foot of the parked string now cuts it off at 10 kb/s, and the
+   threshold capacitor and the parked capacitor were resized for the
+   preamp's thr input, which adds about 0.7 pF at 100 kb/s bias and had
+   taken the 100 kb/s constant to 5.9 bits. The detector bench gives 4.00
+   and 4.12 bits at tt_27c_1v20 (schematic), 5.84 and 5.56 at ss_0c_1v08 and
+   2.43 and 2.68 at ff_70c_1v32.
+
+Steady carrier ended with dout low at 10 kb/s
+   Without a divider at 10 kb/s, thr settled at hold plus the lift under a
+   steady carrier, and dout fell while the carrier was still on. The
+   divider now acts in both ranges, so thr settles below hold. The margin,
+   hold minus thr under a steady 100 mV carrier, is 13.4 and 16.8 mV at tt
+   but only 4.6 and 0.44 mV at ff_70c_1v32 (detector bench, schematic), and
+   the 7 mV rows stay open there.
+
+Lift followed the resistor corner
+   The lift was a fixed mirror current into rhigh, so it moved with the
+   rhigh corner rather than with the offset. It now comes from a Widlar
+   source on nbias that puts a voltage across 9 MOhm of the same rhigh, and
+   1/32 of that branch feeds each resistor end. The lift is then a ratio of
+   rhigh values. It still rises with temperature, and at 1/24 it reached
+   14.5 mV at ff_70c_1v32 and took pwd_100mv_100k to 11.2%. At 1/32 it
+   reads 7.9 and 8.6 mV at tt, 7.1 and 7.5 mV at ss and 11.1 and 12.6 mV at
+   ff (idle bench, schematic).
+
+Resistor strings started empty
+   The strings carry about 2 pF of their own, and an .ic on thr alone left
+   them uncharged, so thr fell 20 to 33 mV in the first quiet chip of every
+   chain run. The chain fixture now forces hold for the first nanosecond,
+   from halfway between its quiet and carrier levels, and then releases
+   it. The forcing switch is a resistor of 1 Ohm or 1e15 Ohm, since a
+   switch read as zero in the AC analysis.
+
+Threshold drift read from the data
+   Taken as the change of thr from the start to the end of the pattern, the
+   drift read 7.4 mV even with a settled start, because thr follows the
+   data runs. The chain benches now take the change of thr over the one bit
+   before the pattern, between two points with the same data before them,
+   at the ends of quiet chips so that carrier ripple stays out, and scale it
+   to the four bits of the pattern.
+
+Fast bleed resistor at 100 kb/s
+   A 0.15 MOhm resistor beside the fast bleed at 100 kb/s took
+   rx100k_500mv at ss_0c_1v08 from 9.47% to 7.99% (schematic). The follower
+   is now wide (w = 8 um, l = 2 um, four fingers) because the divider at
+   10 kb/s lowers its gate by about 0.1 V.
+
 Preamplifier
 ------------
 
@@ -244,6 +294,55 @@ Figures lost between analyses
    reset and the calibration silently did not happen. The deck now carries
    every figure that crosses an analysis in a control variable.
 
+Layout
+------
+
+Hand-drawn taps were not substrate ties
+   The first taps lacked the kit's substrate-tie layer, so Magic found the
+   substrate and the well untied. The core now uses the kit's ptap1 and
+   ntap1 PCells.
+
+Abutting tap PCells broke the contact rules
+   Tap PCells placed edge to edge gave Cnt.b and M1.b errors. Each PCell
+   now stops 0.4 um short, and plain diffusion and Metal1 fill the gap.
+
+Ports not attached
+   Short spines left the port labels off the drawn Metal4 and broke M4.d
+   and Pin.f. Every spine is now at least 1.2 um long.
+
+Long tails outran the tie distance
+   The 80 um tail channels need tie columns every 34 um for LU.b, and the
+   wider wiring channels later left the short NMOS tier 22.3 um from a tie.
+   The tie columns now cross both NMOS tiers, and the margin script reads
+   3.7 um of margin.
+
+Wiring slowed the preamp
+   The first layout had tracks 0.6 um apart, the summer groups at the far
+   ends of their rows and port stubs run to the top edge. out carried
+   104 fF and top_left 216 fF, and rx100k_500mv at tt gave 12.9% against
+   6.2% on the schematic. Tracks are now 0.2 um wide on a 1 um pitch, the
+   summer and mirror groups sit next to the routing spines, and static nets
+   lie between signal tracks. out fell to 15 fF and top_left to 54 fF. The
+   9-unit top-source drain nets still carry about 115 fF each and set most
+   of the remaining fall delay. Supply shield tracks gave no gain for 9%
+   more area and were dropped.
+
+Split stealing pairs cost gm flatness
+   For a common centroid the stealing pairs and the mirror sinks are drawn
+   as two half-width units each. The narrower fingers shift the threshold,
+   and a schematic run with only those pairs split moved gm_dev_100k at ss
+   from 9.19% to 10.96%, nearly all of the change after extraction.
+
+Finger-by-finger extraction was too slow for the chain
+   The extracted core holds about 740 devices against some 60 in the
+   schematic, and a 100 kb/s chain run took 1526 CPU seconds against
+   193 s. make layout now merges equal parallel fingers into one device
+   with ng, drops shorted dummies and keeps every wiring capacitor
+   (layout/merge_fingers.py), and the main configuration simulates that
+   netlist. On the same deck it took 211 s, and pulse-width distortion
+   moved from 8.90% to 8.69%. The core's own configuration still simulates
+   the finger-by-finger netlist.
+
 Crossings and mismatch
 ----------------------
 
@@ -310,7 +409,8 @@ with ``--schematic`` added where the table says so.
      - typical
 
 
-The schmitt, gm and offset runs were made first. The gm and offset runs
+The schmitt row was rerun after the feedback devices went from l = 3 um to
+3.25 um (see below). The schmitt, gm and offset runs were made first. The gm and offset runs
 simulated the drawn preamp core extracted (capacitance only) with the other
 blocks as schematics, since the main configuration now gives the core its
 layout. The schmitt bench holds no preamp. Figures are the schematic's
@@ -331,14 +431,14 @@ kit.
      - sf_27c_1v20
      - fs_27c_1v20
    * - schmitt hyst_mv
-     - 191
-     - 202
-     - 122
-     - 191
-     - 162
-     - 139
-     - 161
-     - 169
+     - 184
+     - 192
+     - 114
+     - 184
+     - 153
+     - 129
+     - 152
+     - 160
    * - gm gm_dev_10k_pct
      - 8.77
      - 9.35
@@ -434,8 +534,10 @@ kit.
 The detector, idle and 100 kb/s chain benches ran last, on the tree as it
 stood after the latest detector and averager changes in the working copy,
 with ``--schematic``, so every block including the preamp is a schematic
-there. With the drawn core extracted, one 100 kb/s chain run takes about
-23 minutes instead of 3 to 4. The detector bench took 12 and 11 minutes at
+there. With the drawn core extracted finger by finger, one 100 kb/s chain
+run took about 23 minutes instead of 3 to 4. The main configuration now
+simulates a netlist whose parallel fingers are merged, which runs near the
+schematic's time. The detector bench took 12 and 11 minutes at
 the two slow, cold corners, and we did not run it at the other six.
 
 .. list-table:: Detector, idle and 100 kb/s chain, schematic
@@ -643,16 +745,21 @@ the two slow, cold corners, and we did not run it at the other six.
 
 Rows missed at the crossings:
 
-- schmitt_hysteresis: 202 mV at ss_0c_1v32 against at most 200 mV. The
-  hysteresis grows with the supply, and at ss it is 191 mV already at
-  1.08 V.
+- schmitt_hysteresis: 202 mV at ss_0c_1v32 against at most 200 mV, with
+  feedback devices of l = 3 um. The hysteresis grows with the supply, and
+  at ss it was 191 mV already at 1.08 V. The feedback devices are now
+  3.25 um long, which gives 114 mV (ff_70c_1v08) to 192 mV (ss_0c_1v32)
+  over every corner and crossing, and the row now runs at both supply
+  ends at each main corner.
 - pwd_100mv_100k (a row of the specification): 14.1% of a half-bit at
   ff_70c_1v32_wcs against at most 10%, with no half-bit lost. The quiet
   lift there is 18.0 mV, because the lift current is fast and hot while
   rhigh is at wcs, and the raised threshold makes the 100 mV pulses short.
 - quiet_lift_10k and quiet_lift_100k: 6.1 mV and 6.3 mV at
   ss_70c_1v08_bcs, and 5.8 mV and 6.1 mV at ss_0c_1v08_bcs (read from the
-  log of a voided run), against at least 7 mV. This is the opposite case,
+  log of a voided run), against at least 7 mV. These runs were made with
+  the lift at 1/24 of its reference branch, before the final 1/32. This is
+  the opposite case,
   a slow lift current into bcs rhigh. Both cases show that the lift still
   follows the product of the PMOS corner and the resistor corner, which
   the main corners never cross.
@@ -730,14 +837,15 @@ Mismatch
    30-sample run at tt_27c_1v20 with the preamp as a schematic held every
    offset row, and took 14.6 CPU minutes.
 
-   With the drawn core extracted, one sample takes about 4.5 CPU minutes instead
-   of 0.55, because the extracted core holds every finger as its own
-   device, so 30 samples would cost about 2.3 CPU hours in CI. A 10-sample
-   run on the extracted core gave a wider spread at 10 kb/s (sigma near
-   2.8 mV against 1.9 mV on the schematic), and offset_quiet_10k reached
-   -8.3 to 8.9 mV at three sigma, outside its 7 mV bound. Ten samples
-   cannot settle that, and the 30-sample run on the extracted core is still
-   to be made.
+   With the drawn core extracted finger by finger, one sample took about
+   4.5 CPU minutes instead of 0.55. A 10-sample run on that netlist gave a
+   wider spread at 10 kb/s (sigma near 2.8 mV against 1.9 mV on the
+   schematic), and offset_quiet_10k reached -8.3 to 8.9 mV at three sigma.
+   On the merged extracted netlist that the main configuration now uses,
+   the 30-sample run at tt_27c_1v20 took 15 CPU minutes. offset_quiet_10k
+   then read 8.1 mV at three sigma (sigma 2.3 mV), outside its 7 mV bound,
+   and stays open. Every other offset row held, the worst being 7.7 mV
+   against 15 mV (offset_low_10k).
 
    The quiet bench is the idle bench's quiet part alone, 100 us a range
    with steps of up to 1 us. Its 30-sample rows quiet_dout_mismatch_10k and

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading it against the
 specification, and a second reading of the plan followed. Neither reading
-simulated anything. The table keeps each failing case that held, in our own
+simulated anything. A review of the first transistor cut came next, from
+its netlists, benches and waveforms (cases V1 to V6 and W1 to W3). The
+table keeps each failing case that held, in our own
 words, with the fix that the circuit now carries and the bench or row that
 shows it. Figures at the typical corner are listed under the table and come
 from the sign-off run named there, on the schematic.
@@ -115,6 +117,89 @@ Findings
        more at every corner, so passing both keeps dout low.
      - offset_quiet_10k, offset_quiet_100k, quiet_lift_10k, quiet_lift_100k,
        quiet_dout rows
+   * - V1
+     - The 100 kb/s chain runs started thr at the full mean plus the lift,
+       while the divided threshold settles near 0.73 of the mean, so thr
+       still fell from 0.30 V to 0.27 V across the measured segment
+       (rx100k_500mv, ss_0c_1v08).
+     - high
+     - Every chain run computes the settled threshold of its own range and
+       starts the averager there, strings included. Each chain bench prints
+       thr_drift_mv, the change of thr over one bit scaled to the pattern.
+     - thr_drift rows of every chain bench (2 mV)
+   * - V2
+     - With the parked string on hold, the two resistors acted in parallel
+       at 10 kb/s, and the averager time constant was two bits, not four.
+     - high
+     - A switch cuts the parked string off at 10 kb/s. The capacitors were
+       resized for the preamp's thr input, giving 4.0 and 4.1 bits at tt.
+     - averager_tau_10k, averager_tau_100k (detector bench)
+   * - V3
+     - Under 1% of pulse-width margin at two corners, with opposite signs
+       (pwd_500mv_100k 9.39% at ss, pwd_100mv_100k 9.21% at ff).
+     - high
+     - In part. A stronger fast bleed at 100 kb/s took the 0.5 V case at ss
+       to 8.0% on the schematic, and the divider in both ranges lowers the
+       share at 100 mV. The extracted core adds fall delay, and the 8% aim
+       is not met everywhere.
+     - stretch rows pwd_*_margin (8%) beside the four pwd rows
+   * - V4
+     - A wake-up from quiet at 100 kb/s lost two half-bits at ss, and its
+       first pulse was 25.4% long at tt.
+     - high
+     - The reader must send a preamble of Manchester zeros until thr is
+       within 2% of its settled level, 20 bits at ss_0c_1v08 and 14 at tt.
+       The range_change bench now sends 26 bits. The pulse-width row still
+       misses at ss, because the fast bleed's gate follows the parked
+       capacitor, which is slower than thr from quiet.
+     - range_quiet_start_errors, range_quiet_start_pwd
+   * - V5
+     - The amplitude-following bleed is set by rhigh and a V_GS, not by the
+       cascoded mirrors, and the main bleed is uncascoded.
+     - medium
+     - Not fixed. It stays a deviation and stands open. The main bleed
+       stays uncascoded because hold sits below 0.1 V at the smallest
+       carrier.
+     - open item bleed_mirrors, crossings table
+   * - V6
+     - Bench upkeep: an .ic on a leaf's inner node, two copies of the bias
+       and preamp in gm and offset, a second carrier and calibration in the
+       detector bench, and eight typed copies of one interpolation.
+     - low
+     - park is an averager port that the top brings out. gm and offset hold
+       one copy each with an alterparam on the range, and the offset
+       interpolation is typed once. The detector bench uses the chain's
+       fixtures. Every figure kept its name.
+     - every bench that names these figures
+   * - W1
+     - Raising fast shared the charge of the switched gate lines with the
+       live ones, starved every bias line for about 120 us, and dout went
+       high for about 39 us in quiet.
+     - high
+     - Every 9-unit section keeps its gate on the live line and is switched
+       in its drain path. The lines now settle within 5 mV in 17 to 68 us
+       and the lift holds, but dout still pulses high for about 0.9 us as
+       the preamp's sections turn on, and at power-up with the averager
+       empty.
+     - quiet_dout_toggle_raised, quiet_dout_toggle_cleared,
+       power_up_dout_10k, power_up_dout_100k (idle bench)
+   * - W2
+     - Under a steady carrier at 10 kb/s thr settled at hold plus the lift,
+       and dout fell while the carrier was still on.
+     - medium
+     - The divider acts in both ranges, so thr settles below hold. The
+       margin is short of 7 mV at ff.
+     - detector_steady_margin_10k, detector_steady_margin_100k
+   * - W3
+     - The quiet lift was a fixed current into rhigh and followed the
+       resistor corner, falling to 5.7 mV with ss transistors, bcs passives
+       and 70 C.
+     - medium
+     - The lift current is a Widlar voltage across rhigh of the same kind,
+       so the lift is a ratio of rhigh values. It still follows the PMOS
+       corner and temperature, and the ss, bcs crossings stay below 7 mV.
+     - quiet_lift_10k, quiet_lift_100k, crossings table
+
 
 Figures at the typical corner
 -----------------------------
