@@ -216,6 +216,16 @@ Fast bleed resistor at 100 kb/s
    is now wide (w = 8 um, l = 2 um, four fingers) because the divider at
    10 kb/s lowers its gate by about 0.1 V.
 
+Quiet start after a longer preamble
+   From quiet at 100 kb/s, thr comes within 2% of its settled level after
+   14 Manchester zeros at tt and 20 at ss (range_change bench, schematic),
+   so the bench now sends 26. The first pattern pulses still end late,
+   10.4% at tt and 15.7% at ss with the core extracted, with no half-bit
+   lost. The fast bleed's gate sits on the parked capacitor, which takes
+   about 38 bits to follow the mean from quiet, so the 0.5 V fall stays
+   slow. Driving the follower from thr through a PMOS source follower is
+   the next fix to try.
+
 Preamplifier
 ------------
 
@@ -342,6 +352,15 @@ Finger-by-finger extraction was too slow for the chain
    netlist. On the same deck it took 211 s, and pulse-width distortion
    moved from 8.90% to 8.69%. The core's own configuration still simulates
    the finger-by-finger netlist.
+
+Extracted chain misses pulse width at ss
+   With the core extracted, the whole chain at ss_0c_1v08 gives 11.1%
+   (pwd_100mv_100k), 10.4% (pwd_500mv_10k) and 10.8% (pwd_500mv_100k)
+   against 10%, where the schematic gave 2.7%, 9.3% and 8.0% (sign-off run
+   of this tree and the detector and averager runs on the schematic). No
+   half-bit is lost. The wiring of the core adds decision delay, 1.11 us
+   against 0.96 us at 0.5 V and 100 kb/s, and more on the fall. The rows
+   stay open. The 9-unit top-source array is the first place to tighten.
 
 Crossings and mismatch
 ----------------------

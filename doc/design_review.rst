@@ -204,8 +204,9 @@ Findings
 Figures at the typical corner
 -----------------------------
 
-All figures are from the schematic at tt_27c_1v20, in the sign-off run that
-CI makes (`signoff run signoff/uluwa.toml`).
+All figures are from tt_27c_1v20, in the sign-off run that CI makes of this
+tree (`signoff run signoff/uluwa.toml`), with the preamp core extracted and
+the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -217,42 +218,56 @@ CI makes (`signoff run signoff/uluwa.toml`).
      - 100 kb/s
    * - R1
      - hold at 100 mV peak (detector bench)
-     - 81.7 mV
-     - 62.6 mV
+     - 78.2 mV
+     - 61.0 mV
    * - R1
      - hold at 525 mV peak (detector bench)
-     - 740 mV
-     - 696 mV
+     - 745 mV
+     - 700 mV
    * - R2
-     - whole capacitance on hold, quiet (detector bench)
-     - 1.29 pF
-     - 1.82 pF
+     - whole capacitance on hold, quiet, preamp and averager as load
+       (detector bench)
+     - 1.57 pF
+     - 2.47 pF
    * - R2
      - slope S of hold after the carrier stops (detector bench)
-     - 0.215 V/us
-     - 0.934 V/us
+     - 0.190 V/us
+     - 0.926 V/us
    * - R3
      - rise and fall crossing of sig against thr, 100 mV peak
-     - 1.16 us, 0.62 us
-     - 0.39 us, 0.31 us
+     - 0.94 us, 1.23 us
+     - 0.55 us, 0.46 us
    * - R3
      - rise and fall crossing of sig against thr, 525 mV peak
-     - 0.57 us, 1.23 us
-     - 0.25 us, 0.60 us
+     - 0.48 us, 2.24 us
+     - 0.39 us, 0.60 us
    * - R4
      - thr - hold in quiet, whole chain (idle bench)
-     - 10.6 mV
-     - 10.1 mV
+     - 7.69 mV
+     - 8.30 mV
    * - R5
      - half-bit errors after fast is cleared in the tail of a 100 kb/s
        pattern, then a 10 kb/s pattern at 500 mV (range_change bench)
      - 0
      -
-   * - S2
-     - errors and pulse-width distortion of a 100 kb/s pattern after an
-       8-bit preamble from quiet at 500 mV (range_change bench)
+   * - S2, V4
+     - errors and pulse-width distortion of a 100 kb/s pattern after a
+       26-bit preamble from quiet at 500 mV (range_change bench)
      -
-     - 0, 25.4%
+     - 0, 10.4%
+   * - V2
+     - averager time constant (detector bench)
+     - 4.01 bits
+     - 4.21 bits
+   * - W1
+     - highest dout in quiet after fast is cleared (10 kb/s column) and
+       after it is raised (100 kb/s column), idle bench
+     - < 0.001 mV
+     - 1200 mV
+   * - W2
+     - hold minus thr under a steady 100 mV carrier (detector bench)
+     - 13.6 mV
+     - 8.13 mV
 
 The capacitance on hold is taken in quiet by an AC measurement. At 100 kb/s
 M2 then conducts at its larger replica current, so part of the coupling

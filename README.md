@@ -7,7 +7,9 @@ at 100 kb/s on ten times the bias. A threshold-compensated MOS doubler
 rectifies the carrier, an averaging threshold follows its mean, a
 constant-gm rail-to-rail preamplifier with three NMOS and three PMOS pairs
 compares the two, and a Schmitt trigger drives `dout`. Every block is
-hand-written SPICE with sg13_lv devices, rhigh and cap_cmim.
+hand-written SPICE with sg13_lv devices, rhigh and cap_cmim. The preamp
+core is drawn by a klayout.db script, and the whole chain is simulated with
+that core extracted.
 
 ```
  coil + match (bench, Q = 20)
@@ -15,8 +17,9 @@ hand-written SPICE with sg13_lv devices, rhigh and cap_cmim.
              ^              +--> averager ---thr--> -  (6 pairs, tails,
              | replicas,        (R into C, C x10        folded-cascode summer)
              | bleed             by fast, lift,                ^
-             |                   divider at 100 kb/s)          |
- iref --> bias (cascoded mirrors, 1 + 9 unit sections by fast) -+
+             |                   divider)                      |
+ iref --> bias (cascoded mirrors, 9-unit sections switched -----+
+                in their drain paths by fast)
 ```
 
 ## Pins
@@ -31,15 +34,18 @@ hand-written SPICE with sg13_lv devices, rhigh and cap_cmim.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from the
-sign-off run that `.ci/run` made of this tree (`signoff run
-signoff/uluwa.toml`, copied from its `spec/values.csv`). Offsets are the
-mean minus and plus three sigma of 30 fixed-seed mismatch samples at the
-typical corner. Supply current is specified at the typical corner, and the
-mismatch runs of the offset rows are made there. The verdict of that run is SIGNOFF OPEN, and every row that it
-misses stands in `signoff/pending`.
+All figures come from the sign-off run that `.ci/run` made of this tree
+(`signoff run` on both configurations, copied from their `spec/values.csv`).
+Every bench of `signoff/uluwa.toml` simulates the drawn preamp core
+extracted (capacitance only, parallel fingers merged) with the other blocks
+as schematics. The sign-off table marks those rows "schematic", because the
+other blocks are. The gm rows of `signoff/uluwa_preamp.toml` simulate the
+core extracted finger by finger. Offsets are the mean minus and plus three
+sigma of 30 fixed-seed mismatch samples at the typical corner. The verdict
+of the run is SIGNOFF OPEN, and every row that it misses stands in
+`signoff/pending` with its figure.
 
-Locked rows of the specification:
+Locked rows of the specification, whole chain with the core extracted:
 
 | Row | Limit | Unit | tt_27c_1v20 | ss_0c_1v08 | ff_70c_1v32 |
 |---|---|---|---|---|---|
@@ -48,90 +54,137 @@ Locked rows of the specification:
 | errors_100mv_100k | ≤ 0 |  | 0 | 0 | 0 |
 | errors_500mv_10k | ≤ 0 |  | 0 | 0 | 0 |
 | errors_500mv_100k | ≤ 0 |  | 0 | 0 | 0 |
-| amplitude_100mv_10k | ≥ 95, ≤ 100 | mV | 97.5 | 97.5 | 97.7 |
-| amplitude_100mv_100k | ≥ 95, ≤ 100 | mV | 98.0 | 98.0 | 98.1 |
-| amplitude_500mv_10k | ≥ 500, ≤ 525 | mV | 512 | 513 | 512 |
-| amplitude_500mv_100k | ≥ 500, ≤ 525 | mV | 510 | 510 | 506 |
-| pwd_100mv_10k | ≤ 10 | % of a half-bit | 0.871 | 0.744 | 2.40 |
-| pwd_100mv_100k | ≤ 10 | % of a half-bit | 5.53 | 5.00 | 9.21 |
-| pwd_500mv_10k | ≤ 10 | % of a half-bit | 4.37 | 8.51 | 1.48 |
-| pwd_500mv_100k | ≤ 10 | % of a half-bit | 5.57 | 9.39 | 3.71 |
-| supply_10k | ≤ 0.8 | uA | 0.235 |  |  |
-| supply_100k | ≤ 8 | uA | 1.80 |  |  |
-| offset_low_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.13 to 4.97 |  |  |
-| offset_mid_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.70 to 5.82 |  |  |
-| offset_high_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.09 to 5.11 |  |  |
-| offset_low_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.53 to 3.04 |  |  |
-| offset_mid_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.10 to 3.20 |  |  |
-| offset_high_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.62 to 4.05 |  |  |
-| gm_flat_10k | ≤ 15 | % | 7.88 | 6.35 | 10.5 |
-| gm_flat_100k | ≤ 15 | % | 6.58 | 9.19 | 7.53 |
+| amplitude_100mv_10k | ≥ 95, ≤ 100 | mV | 97.6 | 97.5 | 97.8 |
+| amplitude_100mv_100k | ≥ 95, ≤ 100 | mV | 98.0 | 98.0 | 98.3 |
+| amplitude_500mv_10k | ≥ 500, ≤ 525 | mV | 512 | 512 | 511 |
+| amplitude_500mv_100k | ≥ 500, ≤ 525 | mV | 508 | 509 | 505 |
+| pwd_100mv_10k | ≤ 10 | % of a half-bit | 2.90 | 4.27 | 2.27 |
+| pwd_100mv_100k | ≤ 10 | % of a half-bit | 6.88 | **11.1** | 6.18 |
+| pwd_500mv_10k | ≤ 10 | % of a half-bit | 5.61 | **10.4** | 2.01 |
+| pwd_500mv_100k | ≤ 10 | % of a half-bit | 8.02 | **10.8** | 5.70 |
+| supply_10k | ≤ 0.8 | uA | 0.223 |  |  |
+| supply_100k | ≤ 8 | uA | 1.82 |  |  |
+| offset_low_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.59 to 7.70 |  |  |
+| offset_mid_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.49 to 7.43 |  |  |
+| offset_high_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.65 to 7.45 |  |  |
+| offset_low_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.46 to 3.34 |  |  |
+| offset_mid_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -2.75 to 2.75 |  |  |
+| offset_high_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.29 to 3.62 |  |  |
+| gm_flat_10k (chain configuration) | ≤ 15 | % | 7.76 | 8.91 | 11.7 |
+| gm_flat_100k (chain configuration) | ≤ 15 | % | 5.99 | 11.0 | 8.51 |
 | model_delay | ≤ 15 | % | not measured, the model is not built |  |  |
+
+Locked rows of the drawn core, in its own configuration:
+
+| Row | Limit | Unit | tt_27c_1v20 | ss_0c_1v08 | ff_70c_1v32 |
+|---|---|---|---|---|---|
+| gm_flat_10k | ≤ 15 | % | 7.82 | 8.77 | 11.8 |
+| gm_flat_100k | ≤ 15 | % | 6.05 | 11.1 | 8.59 |
+
+The core passes the kit's DRC with no error and matches its schematic in
+LVS. It measures 219.8 um by 249.3 um (54,850 um2), and the project's rule
+script finds 3.66 um of margin on the LU.b tie distance and 0.86 um on the
+wide-metal spacing.
 
 The project's own rows, for the review's findings (see
 `doc/design_review.rst`):
 
 | Row | Limit | Unit | tt_27c_1v20 | ss_0c_1v08 | ff_70c_1v32 |
 |---|---|---|---|---|---|
-| detector_hold_100mv | ≥ 50 | mV | 81.7 | 87.0 | 70.9 |
-| detector_hold_525mv | ≥ 600 | mV | 740 | 749 | 713 |
-| detector_chold_10k | ≤ 1.5 | pF | 1.29 | 1.35 | 1.42 |
-| detector_chold_100k | ≤ 2.0 | pF | 1.82 | 1.91 | 1.73 |
-| detector_slope_10k | ≥ 0.1 | V/us | 0.215 | 0.115 | 0.383 |
-| detector_slope_100k | ≥ 0.5 | V/us | 0.934 | 0.706 | 0.896 |
-| detector_skew_100mv_100k | ≥ -0.4, ≤ 0.4 | us | 0.0811 | 0.0217 | 0.0172 |
-| detector_skew_525mv_100k | ≥ -0.4, ≤ 0.4 | us | -0.35 | -0.502 | -0.216 |
-| detector_skew_100mv_10k | ≥ -4, ≤ 4 | us | 0.545 | 0.552 | 0.487 |
-| detector_skew_525mv_10k | ≥ -4, ≤ 4 | us | -0.656 | -1.87 | -0.0493 |
-| quiet_lift_10k | ≥ 7 | mV | 10.6 | 13.0 | 9.60 |
-| quiet_lift_100k | ≥ 7 | mV | 10.1 | 11.4 | 12.3 |
+| detector_hold_100mv | ≥ 50 | mV | 78.2 | 88.3 | 57.5 |
+| detector_hold_525mv | ≥ 600 | mV | 745 | 751 | 713 |
+| detector_chold_10k | ≤ 1.5 | pF | **1.57** | **1.63** | **1.53** |
+| detector_chold_100k | ≤ 2.0 | pF | **2.47** | **2.55** | **2.48** |
+| detector_slope_10k | ≥ 0.1 | V/us | 0.190 | **0.0989** | 0.358 |
+| detector_slope_100k | ≥ 0.5 | V/us | 0.926 | 0.627 | 0.897 |
+| detector_skew_100mv_100k | ≥ -0.4, ≤ 0.4 | us | 0.0847 | 0.0336 | 0.163 |
+| detector_skew_525mv_100k | ≥ -0.4, ≤ 0.4 | us | -0.205 | -0.394 | -0.144 |
+| detector_skew_100mv_10k | ≥ -4, ≤ 4 | us | -0.282 | -0.477 | 0.196 |
+| detector_skew_525mv_10k | ≥ -4, ≤ 4 | us | -1.76 | -3.77 | -0.754 |
+| detector_steady_margin_10k | ≥ 7 | mV | 13.6 | 16.8 | **5.43** |
+| detector_steady_margin_100k | ≥ 7 | mV | 8.13 | 12.5 | **1.41** |
+| averager_tau_10k | ≥ 2.4, ≤ 5.8 | bits | 4.01 | **5.85** | 2.44 |
+| averager_tau_100k | ≥ 2.4, ≤ 5.8 | bits | 4.21 | 5.68 | 2.74 |
+| thr_drift_100mv_10k | ≥ -2, ≤ 2 | mV | 0.244 | 0.166 | 0.481 |
+| thr_drift_500mv_10k | ≥ -2, ≤ 2 | mV | **2.48** | 1.01 | **4.00** |
+| thr_drift_100mv_100k | ≥ -2, ≤ 2 | mV | 0.261 | 0.258 | 0.204 |
+| thr_drift_500mv_100k | ≥ -2, ≤ 2 | mV | -0.709 | -1.55 | 0.0788 |
+| quiet_lift_10k | ≥ 7 | mV | 7.69 | 7.05 | 10.3 |
+| quiet_lift_100k | ≥ 7 | mV | 8.30 | 7.41 | 11.5 |
 | quiet_dout_10k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.0038 |
 | quiet_dout_100k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.0038 |
-| offset_quiet_10k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -3.18 to 4.98 |  |  |
-| offset_quiet_100k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -3.69 to 3.15 |  |  |
-| range_quiet_start_errors | ≤ 0 |  | 0 | 2 | 0 |
-| range_quiet_start_pwd | ≤ 10 | % of a half-bit | 25.4 | 200 | 5.88 |
+| quiet_dout_toggle_raised | ≤ 100 | mV | **1200** | **1080** | **1320** |
+| quiet_dout_toggle_cleared | ≤ 100 | mV | < 0.001 | < 0.001 | 0.0041 |
+| power_up_dout_10k | ≤ 100 | mV | **1200** | **1080** | 0.0044 |
+| power_up_dout_100k | ≤ 100 | mV | **1200** | **1080** | 0.0044 |
+| quiet_dout_mismatch_10k | ≤ 100, every one of 30 samples | mV | < 0.001 |  |  |
+| quiet_dout_mismatch_100k | ≤ 100, every one of 30 samples | mV | < 0.001 |  |  |
+| offset_quiet_10k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | **-5.90 to 8.12** |  |  |
+| offset_quiet_100k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -3.60 to 3.48 |  |  |
+| range_quiet_start_errors | ≤ 0 |  | 0 | 0 | 0 |
+| range_quiet_start_pwd | ≤ 10 | % of a half-bit | **10.4** | **15.7** | 6.52 |
 | range_return_errors | ≤ 0 |  | 0 | 0 | 0 |
-| schmitt_hysteresis | ≥ 100, ≤ 200 | mV | 165 | 191 | 139 |
+| schmitt_hysteresis (1.08 V, 1.32 V) | ≥ 100, ≤ 200 | mV | 149, 162 | 184, 192 | 114, 129 |
+| layout_tie_margin (core) | ≥ 0 | um | 3.66 |  |  |
+| layout_wide_space_margin (core) | ≥ 0 | um | 0.86 |  |  |
 
-Stretch rows, printed and gating nothing: gm deviation 10.5% (10 kb/s,
-ff_70c_1v32) and 9.2% (100 kb/s, ss_0c_1v08) against 8%, and at 50 mV peak
-one half-bit error at 10 kb/s (ss_0c_1v08) and four at 100 kb/s
-(ff_70c_1v32), against none.
+Figures in bold miss their row and stand in `signoff/pending`.
+
+Stretch rows, printed and gating nothing: pulse-width distortion within 8%
+is missed at ss_0c_1v08 by the three 10% cases above. gm within 8% is
+missed at ff_70c_1v32 (10 kb/s, 11.8%) and ss_0c_1v08 (100 kb/s, 11.1%).
+At 50 mV peak the ff_70c_1v32 runs lose the pattern (four half-bit errors
+at 100 kb/s, and at 10 kb/s dout never rises, so that run gives no figure).
+
+## Reader frame
+
+From quiet, the reader must send Manchester zeros until the averager has
+settled within 2% of its level, 14 bits at tt_27c_1v20 and 20 bits at
+ss_0c_1v08 at 100 kb/s (range_change bench, schematic). The range_change
+bench sends a preamble of 26 zeros before its pattern. Even so, the first
+pulses after a quiet start stay long at ss (range_quiet_start_pwd above).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this
-machine (`signoff help`). CI runs `signoff run` on `signoff/uluwa.toml`,
-which includes the locked rows in `signoff/uluwa.limits.toml` and the
-project's own rows for the detector, the quiet threshold, the quiet offset,
-range changes and the Schmitt trigger. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure stands on the open list
-in `signoff/pending`, which CI prints.
+machine (`signoff help`). CI runs `signoff run` on each configuration in
+`signoff/`:
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| `signoff/uluwa.toml` | models | the locked rows in `signoff/uluwa.limits.toml` and the project's rows for the detector, the averager, the quiet threshold and offset, range changes, power-up and the Schmitt trigger, with the preamp core extracted |
+| `signoff/uluwa_preamp.toml` | analog | DRC, LVS and extraction of the drawn core, the locked gm rows in `signoff/uluwa_preamp.limits.toml` on the extracted core, the rule margins and the layout fault |
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure stands on the open list in `signoff/pending`, which CI
+prints. `signoff/crossings/uluwa_crossings.toml` adds the crossings of the
+specified ranges as extra corners. It is run bench by bench with
+`signoff sim`, outside CI, and its figures are in `doc/design_notes.rst`.
 
 ## Set-up and use
 
 ```
-python3 -m pip install '.[test]'
 make
+make test
 ```
 
-The first command installs the `uluwa` package (Manchester envelopes and
-the dout measurement) with pytest. `make` runs the whole chain at the
-typical corner on the pattern segment and prints its half-bit errors and
-pulse-width distortion. `make test` runs what CI runs: pytest, `signoff run`
-on each configuration in `signoff/`, and the open list. `.ci/run` installs
-the system and Python packages first and then calls `make test`.
+`make` installs the `uluwa` package (Manchester envelopes and the dout
+measurement), draws and extracts the preamp core, and runs the whole chain
+at the typical corner on the pattern segment (rx10k_100mv), printing its
+half-bit errors and pulse-width distortion. `make test` runs what CI runs:
+it installs the Python packages, then runs pytest, `signoff run` on each
+configuration and prints the open list. `.ci/run` installs the system
+packages first and then calls `make test`.
 
 ## Run time
 
-One 10 kb/s chain run (rx10k_100mv at tt_27c_1v20, the deck that
-`signoff sim` wrote for it, rerun alone under `/usr/bin/time`) took 369 s of
-CPU time (365 s user, 4 s system) on one thread, against a budget of
-10 CPU minutes. That includes the quiet operating point and the three 6 us
-amplitude pre-runs. The pattern run holds 333,508 time points over 500 us,
-and its largest step is 1.5 ns, the limit that the deck sets (about 49
-steps a carrier period). ngspice peaked at 2.0 GB of memory.
+The last `.ci/run` on a clean clone took 43 minutes of wall time on 8 cores
+and 245 CPU minutes (14,599 s user and 122 s system), with a peak of
+3.6 GB in one process. That is over the 30-minute aim on 8 cores, and on a
+2-core machine the run would take about two hours, so it stands on the open
+list. The longest single runs are range_change (about 16 minutes a
+corner), the detector bench (about 13 minutes) and the 10 kb/s chain runs
+(about 11 minutes each), all with one ngspice thread.
 
 ## Layout of the repository
 
@@ -141,5 +194,6 @@ steps a carrier period). ngspice peaked at 2.0 GB of memory.
 | `benches/` | ngspice decks, one a bench, and shared fixtures (coil model, generated envelopes) |
 | `uluwa/` | Python package: envelope PWL and dout measurement |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the copied lock and the open list |
-| `doc/` | design review table and design notes |
+| `layout/` | klayout.db script of the preamp core, its picture, finger merging for the chain and the rule-margin script |
+| `signoff/` | sign-off configurations, the copied locks, the crossings configuration and the open list |
+| `doc/` | design review table, design notes and the layout picture |
