@@ -178,9 +178,8 @@ packages first and then calls `make test`.
 
 ## Run time
 
-The last `.ci/run` on a clean clone took 43 minutes of wall time on 8 cores
-and 245 CPU minutes (14,599 s user and 122 s system), with a peak of
-3.6 GB in one process. That is over the 30-minute aim on 8 cores, and on a
+The last `.ci/run` on a clean clone took 39 minutes of wall time on 8 cores
+and 221 CPU minutes (13,132 s user and 108 s system). That is over the 30-minute aim on 8 cores, and on a
 2-core machine the run would take about two hours, so it stands on the open
 list. The longest single runs are range_change (about 16 minutes a
 corner), the detector bench (about 13 minutes) and the 10 kb/s chain runs
