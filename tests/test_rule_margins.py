@@ -110,20 +110,16 @@ def test_netlist_of_the_cell_passes(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
-def test_netlist_with_other_ports_fails(tmp_path):
-    netlist = tmp_path / "probe.spice"
-    netlist.write_text(".subckt probe a b c\n.ends\n")
+@pytest.mark.parametrize("subcircuit, message", [
+    ("probe a b c", "differ from the ports"),
+    ("other a b", "no subcircuit probe"),
+])
+def test_netlist_that_does_not_fit_fails(tmp_path, subcircuit, message):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt %s\n.ends\n" % subcircuit)
     result = run(labelled(tmp_path / "probe.gds", ["a", "b"]), "--netlist", str(netlist))
     assert result.returncode != 0
-    assert "differ from the ports" in result.stderr
-
-
-def test_netlist_of_another_cell_fails(tmp_path):
-    netlist = tmp_path / "other.spice"
-    netlist.write_text(".subckt other a b\n.ends\n")
-    result = run(labelled(tmp_path / "probe.gds", ["a", "b"]), "--netlist", str(netlist))
-    assert result.returncode != 0
-    assert "no subcircuit probe" in result.stderr
+    assert message in result.stderr
 
 
 # BAD INPUT
