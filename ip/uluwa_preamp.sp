@@ -99,6 +99,15 @@ xfold_bias_casc_sw fold_bias ncasc fold_bias_top_sw vss sg13_lv_nmos w=0.45u l=1
 xfold_left mirror fold_bias top_left vdd sg13_lv_pmos w=4u l=1.25u ng=4
 xfold_right out fold_bias top_right vdd sg13_lv_pmos w=4u l=1.25u ng=4
 
+* OUTPUT CLAMP
+* A weak device from out to vss, gated like the fold devices, takes the
+* folding current once out comes within about 0.1 V of the supply. Without
+* it out rose to the supply, pulled top_right and its 9-unit drains up with
+* it, and the next fall waited while the signal current pulled them back,
+* 0.5 us at ss with the core extracted. A clamp as wide as the fold device
+* made the falls faster than the rises and shortened 100 mV pulses at ff.
+xclamp_out vss fold_bias out vdd sg13_lv_pmos w=0.3u l=5u
+
 * SUMMER MIRROR
 * Self-cascoded on one gate line. The sink is long and the cascode wide,
 * so the sink drains sit near 0.13 V and the PMOS pairs keep their drain

@@ -183,7 +183,7 @@ def build_tiers():
         row = sections(small, large)
         check_centroids(row, [small, large])
         tails_p += row + ["dummy"]
-    tail_tier = ["dummy"] + tails_p + ["fold_bias_top", "dummy"]
+    tail_tier = ["dummy"] + tails_p + ["fold_bias_top", "dummy", "clamp_out", "dummy"]
 
     casc_p = []
     row = sections("ip2_casc", "ip2_casc_sw")
@@ -382,11 +382,15 @@ def draw():
     print("preamp: wrote %s" % OUTPUT)
 
 
-def shielded(nets):
+def shielded(nets, stubs):
     """Track order with a static net between two signal nets where one is left."""
+    # Sensitive nets come nearest the units, those with most stubs first,
+    # because stub length costs more than track order. The 9-unit drains of
+    # the top sources have 45 stubs a tier.
     quiet = [n for n in nets if n in QUIET]
     signal = sorted((n for n in nets if n not in QUIET),
-                    key=lambda n: SENSITIVE.index(n) if n in SENSITIVE else len(SENSITIVE))
+                    key=lambda n: (n not in SENSITIVE, -stubs[n],
+                                   SENSITIVE.index(n) if n in SENSITIVE else 0))
     order = []
     while signal or quiet:
         if signal:
@@ -409,6 +413,7 @@ def place_tier(drawer, kind, row, x_start, y_start, columns):
         return "top" if device in GATE_TOP else "bottom"
 
     bottom_nets, top_nets = [], []
+    stubs = {"bottom": {}, "top": {}}
     for name in row:
         device = None if name == "dummy" else name
         n = nets_of(device)
@@ -416,8 +421,9 @@ def place_tier(drawer, kind, row, x_start, y_start, columns):
             target = bottom_nets if side == "bottom" else top_nets
             if n[key] not in target:
                 target.append(n[key])
-    bottom_nets = shielded(bottom_nets)
-    top_nets = shielded(top_nets)
+            stubs[side][n[key]] = stubs[side].get(n[key], 0) + 1
+    bottom_nets = shielded(bottom_nets, stubs["bottom"])
+    top_nets = shielded(top_nets, stubs["top"])
     y_bottom = y_start + TRACK_WIDTH / 2 + (len(bottom_nets) - 1) * TRACK_PITCH + 0.5
 
     # Units are rotated a quarter turn, so the source end sits at the bottom
