@@ -3,7 +3,8 @@ Design notes
 
 These notes keep each failure that we met while building the first transistor
 chain, with its cause and the fix. Figures name the bench and corner that gave
-them, and all come from the schematic.
+them. They come from the schematic unless a note says that the core was
+extracted.
 
 Bias
 ----
@@ -44,6 +45,34 @@ Switched gate lines starved the bias after a range change
    (tt_27c_1v20), 6.6% and 9.2% (ss_0c_1v08) and 10.5% and 6.7%
    (ff_70c_1v32) for the 10 kb/s and 100 kb/s ranges, and the idle bench gave
    0.215 uA and 1.79 uA at tt, all on the schematic.
+
+dout still pulses when fast is raised
+   With the gate lines live, raising fast in quiet still sends dout to the
+   supply for about 1 us (idle bench, every corner). A waveform run at
+   tt_27c_1v20 shows why. The PMOS tail and top-source sections switch on
+   within 0.1 us, and the summer mirror, whose node carries the two 40 um2
+   sinks, takes about 1 us to follow from 0.30 V to 0.66 V. Until then the
+   sinks take the 10 kb/s current while the pairs and the folding device
+   deliver the 100 kb/s current, and out rises to the rail.
+
+   We tried ramping the range lines, one attempt so far. Two current-starved
+   inverters (5 nA a side) drove fast_b and a ramped copy of fast into the
+   blocks, each with a capacitor to vss. With 200 fF a stage the pulse
+   stayed. With 400 fF a stage, a ramp of about 100 us, dout stayed low on
+   both toggles at tt and ff, the ff power-up held dout low in both
+   ranges, and range_change at tt lost no half-bit (quiet_start_pwd 8.6%).
+   At ss_0c_1v08 the idle run stopped with timestep too small on iref when
+   the second stage switched, with or without a cascode over its sink. The
+   change is not in the design, and quiet_dout_toggle_raised stays open.
+
+Power-up with the averager empty
+   All nodes start at 0 V and the supply ramps in 10 us (idle bench). hold
+   rises with the supply to 0.12 V at tt, while thr, on the averager's
+   14.8 pF, stays near 20 mV. The 50 nA reference needs about 100 us to
+   bring nbias to 0.25 V through the gate load of the long sinks, and ncasc
+   follows only after 150 us, so the bleed cannot pull hold below thr
+   until then. dout is high from 5 us to 58 us after the ramp starts, and
+   again from 117 us to 141 us while ncasc comes up (tt, 10 kb/s). power_up_dout_10k and power_up_dout_100k stay open.
 
 Density scaling rejected
    We tried scaling the master's density tenfold instead of switching sections.
@@ -332,10 +361,8 @@ Wiring slowed the preamp
    104 fF and top_left 216 fF, and rx100k_500mv at tt gave 12.9% against
    6.2% on the schematic. Tracks are now 0.2 um wide on a 1 um pitch, the
    summer and mirror groups sit next to the routing spines, and static nets
-   lie between signal tracks. out fell to 15 fF and top_left to 54 fF. The
-   9-unit top-source drain nets still carry about 115 fF each and set most
-   of the remaining fall delay. Supply shield tracks gave no gain for 9%
-   more area and were dropped.
+   lie between signal tracks. out fell to 15 fF and top_left to 54 fF.
+   Supply shield tracks gave no gain for 9% more area and were dropped.
 
 Split stealing pairs cost gm flatness
    For a common centroid the stealing pairs and the mirror sinks are drawn
@@ -353,14 +380,43 @@ Finger-by-finger extraction was too slow for the chain
    moved from 8.90% to 8.69%. The core's own configuration still simulates
    the finger-by-finger netlist.
 
-Extracted chain misses pulse width at ss
-   With the core extracted, the whole chain at ss_0c_1v08 gives 11.1%
+Extracted chain missed pulse width at ss
+   With the core first extracted, the whole chain at ss_0c_1v08 gave 11.1%
    (pwd_100mv_100k), 10.4% (pwd_500mv_10k) and 10.8% (pwd_500mv_100k)
-   against 10%, where the schematic gave 2.7%, 9.3% and 8.0% (sign-off run
-   of this tree and the detector and averager runs on the schematic). No
-   half-bit is lost. The wiring of the core adds decision delay, 1.11 us
-   against 0.96 us at 0.5 V and 100 kb/s, and more on the fall. The rows
-   stay open. The 9-unit top-source array is the first place to tighten.
+   against 10%, where the schematic gave 2.7%, 9.3% and 8.0%. No half-bit
+   was lost. We made three attempts, each judged on the same preamp run
+   first: the bias, preamp and Schmitt alone at ss_0c_1v08, driven by the
+   sig and thr waveforms that the rx100k_100mv chain run recorded (a deck
+   outside CI, not kept). It gave a rise delay of 0.49 us and a fall delay
+   of 0.72 us on the schematic, and 0.62 us and 1.22 us extracted.
+
+   - Attempt 1, the first drawn core. Removing wiring capacitors from the
+     extracted netlist one group at a time showed where the fall delay
+     came from. Without any wiring capacitor the fall took 0.71 us. Without
+     those on the two 9-unit top-source drain nets alone it took 0.89 us,
+     and without those on top_left and top_right 1.05 us. Moving every
+     signal-to-signal capacitor to the supply, as ideal shield tracks
+     would, still left 1.12 us.
+   - Attempt 2, stub order. Each channel now puts the sensitive nets with
+     the most Metal2 stubs nearest the units. The 9-unit drain nets went
+     from 100 fF to 63 fF and 81 fF, and the fall from 1.22 us to 1.16 us.
+     Spacing their tracks 3 um apart instead raised them to 140 fF, because
+     the longer stubs cost more than the tracks saved, and broke LU.a.
+   - Attempt 3, an output clamp. The cause was the swing, not the wiring.
+     out rose to the supply, the fold device went into triode, and top_right
+     and its 9-unit drains followed it up. Each fall first had to pull that
+     charge back with the small signal current. A PMOS from out to vss on
+     the fold gate line now takes the folding current once out comes within
+     about 0.1 V of the supply. A clamp as wide as the fold device cut the
+     fall to 0.42 us but made the falls faster than the rises, and 100 mV
+     pulses at 100 kb/s came out 11.6% short at ff_70c_1v32. At w = 0.3 um
+     and l = 5 um out stops near 0.95 V at ss and 1.25 V at ff, and the
+     rise and fall delays are within 0.1 us of each other at both corners.
+
+   With the clamp and the core extracted, signoff sim gave pwd_100mv_100k
+   1.5%, 2.5% and 7.4%, pwd_500mv_100k 7.2%, 6.1% and 5.4% (ss, tt, ff),
+   and pwd_500mv_10k 8.4% at ss. The sign-off run gives the figures of
+   every corner (README).
 
 Crossings and mismatch
 ----------------------
@@ -862,9 +918,11 @@ Mismatch
    schematic), and offset_quiet_10k reached -8.3 to 8.9 mV at three sigma.
    On the merged extracted netlist that the main configuration now uses,
    the 30-sample run at tt_27c_1v20 took 15 CPU minutes. offset_quiet_10k
-   then read 8.1 mV at three sigma (sigma 2.3 mV), outside its 7 mV bound,
-   and stays open. Every other offset row held, the worst being 7.7 mV
-   against 15 mV (offset_low_10k).
+   then read 8.1 mV at three sigma (sigma 2.3 mV), outside its 7 mV bound.
+   After the stub reorder and the output clamp the same run gave 6.8 mV
+   (sigma 2.1 mV, ``signoff sim signoff/uluwa.toml offset quiet --samples
+   30``), and offset_quiet_100k 3.9 mV. The worst of the locked offset rows
+   was 7.4 mV against 15 mV (offset_high_10k).
 
    The quiet bench is the idle bench's quiet part alone, 100 us a range
    with steps of up to 1 us. Its 30-sample rows quiet_dout_mismatch_10k and
@@ -873,11 +931,12 @@ Mismatch
    ranged from 9.8 mV to 11.4 mV. The 30 samples took 5.0 CPU minutes.
 
 Mismatch records of the 100 kb/s chain
-   We ran rx100k_100mv and rx100k_500mv at tt_27c_1v20 with fixed-seed
-   mismatch samples, outside CI, on the schematic and on the same tree as
-   the late crossing runs. The sign-off tool accepts ``--samples 10``, but
-   each sample takes 3 to 4 CPU minutes, so we ran ``--samples 5`` of each
-   bench. The tool then runs the bench once without mismatch as well.
+   We ran rx100k_100mv and rx100k_500mv at tt_27c_1v20 with ten fixed-seed
+   mismatch samples each, outside CI, with the drawn core extracted and the
+   output clamp in place (``signoff sim signoff/uluwa.toml rx100k_100mv
+   --corner tt_27c_1v20 --samples 10``, the same for rx100k_500mv). The
+   tool also runs each bench once without mismatch. The 22 runs took about
+   65 CPU minutes on a loaded machine.
 
    .. list-table::
       :header-rows: 1
@@ -885,17 +944,21 @@ Mismatch records of the 100 kb/s chain
       * - Bench
         - Errors, worst sample
         - pwd_pct without mismatch
-        - pwd_pct over 5 samples
+        - pwd_pct over 10 samples
+        - hold_on_mv over 10 samples
       * - rx100k_100mv
         - 0
-        - 1.94
-        - 1.14 to 3.87
+        - 2.46
+        - 1.22 to 4.82
+        - 68.8 to 78.2
       * - rx100k_500mv
         - 0
-        - 5.70
-        - 4.96 to 6.60
+        - 6.06
+        - 4.66 to 7.26
+        - 651 to 691
 
-   No sample lost a half-bit, and the worst pulse-width distortion was 3.9%
-   and 6.6% of a half-bit against the 10% row. The median decision delay
-   moved by less than 0.05 us between samples. Ten samples of each are
-   still to be recorded.
+   No sample lost a half-bit, and the worst pulse-width distortion was 4.8%
+   and 7.3% of a half-bit against the 10% row. The median decision delay
+   stayed within 1.37 to 1.48 us at 100 mV and 0.97 to 1.06 us at 0.5 V.
+   An earlier record of five samples each on the schematic gave 1.1% to
+   3.9% and 5.0% to 6.6%.
