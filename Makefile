@@ -1,7 +1,9 @@
 CONFIG := signoff/uluwa.toml
 CORNER := tt_27c_1v20
 PYTHON := python3
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCells write a scratch module under TMPDIR, so each tree keeps
+# its own. Two layout builds sharing /tmp broke one of them.
+KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all chain test pytest signoff pending patterns install layout picture
 
@@ -20,15 +22,11 @@ test: install
 pytest:
 	$(PYTHON) -m pytest -q
 
-# The two configurations run side by side, each printing its own block,
-# since the core's short run fits in the idle cores of the main run.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
 signoff: layout
-	$(MAKE) -k -j2 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
-
-signoff-%:
-	signoff run signoff/$*.toml
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
@@ -37,6 +35,7 @@ pending:
 # LAYOUT
 # The GDS is built from the script, never committed.
 layout:
+	mkdir -p build/tmp
 	$(KLAYOUT) -r layout/preamp.py
 	signoff extract signoff/uluwa_preamp.toml uluwa_preamp
 	$(PYTHON) layout/merge_fingers.py build/extracted/uluwa_preamp.spice build/extracted/uluwa_preamp.merged.spice

@@ -136,7 +136,7 @@ foreach range 10k 100k
     set toffv = "$&toff"
     set tendv = "$&tend"
     set tstopv = "$&tstop"
-    tran 1n $tstopv 0 1.5n
+    tran 1n $tstopv 0 $step_value
     let trise = 1
     let tfall = 1
     meas tran trise when v(difference)=0 rise=1 from=$tonv > /dev/null

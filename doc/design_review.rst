@@ -138,10 +138,13 @@ Findings
      - Under 1% of pulse-width margin at two corners, with opposite signs
        (pwd_500mv_100k 9.39% at ss, pwd_100mv_100k 9.21% at ff).
      - high
-     - In part. A stronger fast bleed at 100 kb/s took the 0.5 V case at ss
-       to 8.0% on the schematic, and the divider in both ranges lowers the
-       share at 100 mV. The extracted core adds fall delay, and the 8% aim
-       is not met everywhere.
+     - Yes, at the main corners. A stronger fast bleed at 100 kb/s took the
+       0.5 V case at ss to 8.0% on the schematic, and the divider in both
+       ranges lowers the share at 100 mV. With the core extracted the
+       preamp's fall grew, because out rose to the supply and dragged the
+       folding node with it. A weak clamp from out to vss on the fold gate
+       line now keeps the folding node off the supply. Every pwd row holds
+       8% at the three corners but pwd_500mv_10k at ss (8.4%).
      - stretch rows pwd_*_margin (8%) beside the four pwd rows
    * - V4
      - A wake-up from quiet at 100 kb/s lost two half-bits at ss, and its
@@ -178,9 +181,11 @@ Findings
      - high
      - Every 9-unit section keeps its gate on the live line and is switched
        in its drain path. The lines now settle within 5 mV in 17 to 68 us
-       and the lift holds, but dout still pulses high for about 0.9 us as
-       the preamp's sections turn on, and at power-up with the averager
-       empty.
+       and the lift holds, but dout still pulses high for about 1 us as the
+       sections turn on faster than the summer mirror follows, and at
+       power-up while the reference charges nbias. A ramp on the range
+       lines cleared the toggle pulse at tt and ff but stopped the ss run,
+       and is not in the design (design notes).
      - quiet_dout_toggle_raised, quiet_dout_toggle_cleared,
        power_up_dout_10k, power_up_dout_100k (idle bench)
    * - W2
