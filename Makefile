@@ -22,11 +22,15 @@ test: install
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The two configurations run side by side, each printing its own block.
+# The core's short run fills cores that the main run leaves idle.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: layout
-	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || status=1; \
-	done; exit $$status
+	$(MAKE) -k -j2 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"

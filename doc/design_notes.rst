@@ -818,6 +818,59 @@ the two slow, cold corners, and we did not run it at the other six.
      - not run
 
 
+After the output clamp went in, we ran both 100 kb/s chain benches again at
+the seven crossings, with the drawn core extracted and the final lift
+(``signoff sim signoff/crossings/uluwa_crossings.toml rx100k_100mv
+rx100k_500mv --corner NAME --samples 0``).
+
+.. list-table:: 100 kb/s chain, drawn core extracted, output clamp
+   :header-rows: 1
+
+   * - Corner
+     - errors
+     - pwd_pct at 100 mV
+     - pwd_pct at 0.5 V
+     - lift_mv
+   * - ss_0c_1v32
+     - 0
+     - 2.59
+     - 6.49
+     - 8.02
+   * - ff_70c_1v08
+     - 0
+     - 3.51
+     - 5.68
+     - 8.95
+   * - ss_0c_1v08_bcs
+     - 0
+     - 1.86
+     - 5.82
+     - 6.02
+   * - ss_70c_1v08_bcs
+     - 0
+     - 5.06
+     - 5.42
+     - 6.25
+   * - ff_70c_1v32_wcs
+     - 0
+     - **12.7**
+     - 5.46
+     - 16.4
+   * - sf_27c_1v20
+     - 0
+     - 4.25
+     - 5.49
+     - 9.60
+   * - fs_27c_1v20
+     - 0
+     - 1.13
+     - 6.73
+     - 7.43
+
+No half-bit was lost at any crossing. The one miss is the 100 mV case at
+ff_70c_1v32_wcs, where the lift is 16.4 mV and the raised threshold cuts
+the 100 mV pulses short, the same cause as the schematic's 14.1% below.
+
 Rows missed at the crossings:
 
 - schmitt_hysteresis: 202 mV at ss_0c_1v32 against at most 200 mV, with

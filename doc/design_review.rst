@@ -144,7 +144,9 @@ Findings
        preamp's fall grew, because out rose to the supply and dragged the
        folding node with it. A weak clamp from out to vss on the fold gate
        line now keeps the folding node off the supply. Every pwd row holds
-       8% at the three corners but pwd_500mv_10k at ss (8.4%).
+       8% at the three corners but pwd_500mv_10k at ss (8.4%). At the
+       crossing of ff, 70 C, 1.32 V and wcs passives the 100 mV case reads
+       12.7%, with the lift at 16.4 mV (open item crossing_lift).
      - stretch rows pwd_*_margin (8%) beside the four pwd rows
    * - V4
      - A wake-up from quiet at 100 kb/s lost two half-bits at ss, and its
@@ -252,7 +254,7 @@ the other blocks as schematics.
      - 8.30 mV
    * - R5
      - half-bit errors after fast is cleared in the tail of a 100 kb/s
-       pattern, then a 10 kb/s pattern at 500 mV (range_change bench)
+       pattern, then two 10 kb/s bits at 500 mV (range_change bench)
      - 0
      -
    * - S2, V4
