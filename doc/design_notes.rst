@@ -333,6 +333,18 @@ Figures lost between analyses
    reset and the calibration silently did not happen. The deck now carries
    every figure that crosses an analysis in a control variable.
 
+The 100 kb/s detector figures carried the 10 kb/s parked level
+   The detector bench ran both ranges in one deck, and the 100 kb/s
+   calibration started from the parked capacitor level that the 10 kb/s
+   crossing run had left in the .ic. The fast bleed follows that capacitor,
+   so hold at 100 mV and 100 kb/s read 60.9 mV at tt_27c_1v20 instead of the
+   78.9 mV that a fresh start gives, close to the 75.8 mV of the
+   rx100k_100mv chain run. The bench is now two decks on one fixture, one a
+   range (detector and detector_fast), which also lets a sign-off run start
+   them side by side. steady_margin_100mv_100k moved from 8.1 mV to 13.0 mV
+   at tt and from 1.4 mV to 5.8 mV at ff_70c_1v32. The other figures kept
+   their values.
+
 Layout
 ------
 

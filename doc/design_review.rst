@@ -144,7 +144,7 @@ Findings
        preamp's fall grew, because out rose to the supply and dragged the
        folding node with it. A weak clamp from out to vss on the fold gate
        line now keeps the folding node off the supply. Every pwd row holds
-       8% at the three corners but pwd_500mv_10k at ss (8.4%). At the
+       8% at the three corners but pwd_500mv_10k at ss (8.5%). At the
        crossing of ff, 70 C, 1.32 V and wcs passives the 100 mV case reads
        12.7%, with the lift at 16.4 mV (open item crossing_lift).
      - stretch rows pwd_*_margin (8%) beside the four pwd rows
@@ -224,29 +224,29 @@ the other blocks as schematics.
      - 10 kb/s
      - 100 kb/s
    * - R1
-     - hold at 100 mV peak (detector bench)
-     - 78.2 mV
-     - 61.0 mV
+     - hold at 100 mV peak (detector benches)
+     - 78.7 mV
+     - 78.9 mV
    * - R1
-     - hold at 525 mV peak (detector bench)
-     - 745 mV
-     - 700 mV
+     - hold at 525 mV peak (detector benches)
+     - 748 mV
+     - 699 mV
    * - R2
      - whole capacitance on hold, quiet, preamp and averager as load
-       (detector bench)
+       (detector benches)
      - 1.57 pF
-     - 2.47 pF
+     - 2.46 pF
    * - R2
-     - slope S of hold after the carrier stops (detector bench)
-     - 0.190 V/us
+     - slope S of hold after the carrier stops (detector benches)
+     - 0.192 V/us
      - 0.926 V/us
    * - R3
      - rise and fall crossing of sig against thr, 100 mV peak
-     - 0.94 us, 1.23 us
+     - 0.86 us, 1.23 us
      - 0.55 us, 0.46 us
    * - R3
      - rise and fall crossing of sig against thr, 525 mV peak
-     - 0.48 us, 2.24 us
+     - 0.41 us, 2.22 us
      - 0.39 us, 0.60 us
    * - R4
      - thr - hold in quiet, whole chain (idle bench)
@@ -261,20 +261,20 @@ the other blocks as schematics.
      - errors and pulse-width distortion of a 100 kb/s pattern after a
        26-bit preamble from quiet at 500 mV (range_change bench)
      -
-     - 0, 10.4%
+     - 0, 8.42%
    * - V2
-     - averager time constant (detector bench)
+     - averager time constant (detector benches)
      - 4.01 bits
-     - 4.21 bits
+     - 4.20 bits
    * - W1
      - highest dout in quiet after fast is cleared (10 kb/s column) and
        after it is raised (100 kb/s column), idle bench
      - < 0.001 mV
      - 1200 mV
    * - W2
-     - hold minus thr under a steady 100 mV carrier (detector bench)
-     - 13.6 mV
-     - 8.13 mV
+     - hold minus thr under a steady 100 mV carrier (detector benches)
+     - 13.7 mV
+     - 13.0 mV
 
 The capacitance on hold is taken in quiet by an AC measurement. At 100 kb/s
 M2 then conducts at its larger replica current, so part of the coupling

@@ -54,22 +54,22 @@ Locked rows of the specification, whole chain with the core extracted:
 | errors_100mv_100k | ≤ 0 |  | 0 | 0 | 0 |
 | errors_500mv_10k | ≤ 0 |  | 0 | 0 | 0 |
 | errors_500mv_100k | ≤ 0 |  | 0 | 0 | 0 |
-| amplitude_100mv_10k | ≥ 95, ≤ 100 | mV | 97.6 | 97.5 | 97.8 |
-| amplitude_100mv_100k | ≥ 95, ≤ 100 | mV | 98.0 | 98.0 | 98.3 |
-| amplitude_500mv_10k | ≥ 500, ≤ 525 | mV | 512 | 512 | 511 |
-| amplitude_500mv_100k | ≥ 500, ≤ 525 | mV | 508 | 509 | 505 |
-| pwd_100mv_10k | ≤ 10 | % of a half-bit | 2.90 | 4.27 | 2.27 |
-| pwd_100mv_100k | ≤ 10 | % of a half-bit | 6.88 | **11.1** | 6.18 |
-| pwd_500mv_10k | ≤ 10 | % of a half-bit | 5.61 | **10.4** | 2.01 |
-| pwd_500mv_100k | ≤ 10 | % of a half-bit | 8.02 | **10.8** | 5.70 |
+| amplitude_100mv_10k | ≥ 95, ≤ 100 | mV | 97.9 | 97.7 | 98.1 |
+| amplitude_100mv_100k | ≥ 95, ≤ 100 | mV | 98.0 | 97.9 | 98.5 |
+| amplitude_500mv_10k | ≥ 500, ≤ 525 | mV | 514 | 513 | 514 |
+| amplitude_500mv_100k | ≥ 500, ≤ 525 | mV | 509 | 509 | 505 |
+| pwd_100mv_10k | ≤ 10 | % of a half-bit | 1.35 | 1.25 | 2.76 |
+| pwd_100mv_100k | ≤ 10 | % of a half-bit | 2.46 | 1.54 | 7.38 |
+| pwd_500mv_10k | ≤ 10 | % of a half-bit | 4.52 | 8.47 | 1.75 |
+| pwd_500mv_100k | ≤ 10 | % of a half-bit | 6.05 | 7.25 | 5.44 |
 | supply_10k | ≤ 0.8 | uA | 0.223 |  |  |
 | supply_100k | ≤ 8 | uA | 1.82 |  |  |
-| offset_low_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.59 to 7.70 |  |  |
-| offset_mid_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.49 to 7.43 |  |  |
-| offset_high_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.65 to 7.45 |  |  |
-| offset_low_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.46 to 3.34 |  |  |
-| offset_mid_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -2.75 to 2.75 |  |  |
-| offset_high_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.29 to 3.62 |  |  |
+| offset_low_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.40 to 6.51 |  |  |
+| offset_mid_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.36 to 6.80 |  |  |
+| offset_high_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.84 to 7.43 |  |  |
+| offset_low_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.81 to 3.41 |  |  |
+| offset_mid_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -4.02 to 4.33 |  |  |
+| offset_high_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.73 to 4.56 |  |  |
 | gm_flat_10k (chain configuration) | ≤ 15 | % | 7.76 | 8.91 | 11.7 |
 | gm_flat_100k (chain configuration) | ≤ 15 | % | 5.99 | 11.0 | 8.51 |
 | model_delay | ≤ 15 | % | not measured, the model is not built |  |  |
@@ -82,7 +82,7 @@ Locked rows of the drawn core, in its own configuration:
 | gm_flat_100k | ≤ 15 | % | 6.05 | 11.1 | 8.59 |
 
 The core passes the kit's DRC with no error and matches its schematic in
-LVS. It measures 219.8 um by 249.3 um (54,850 um2), and the project's rule
+LVS. It measures 220.0 um by 252.3 um (55,510 um2), and the project's rule
 script finds 3.66 um of margin on the LU.b tie distance and 0.86 um on the
 wide-metal spacing.
 
@@ -91,38 +91,38 @@ The project's own rows, for the review's findings (see
 
 | Row | Limit | Unit | tt_27c_1v20 | ss_0c_1v08 | ff_70c_1v32 |
 |---|---|---|---|---|---|
-| detector_hold_100mv | ≥ 50 | mV | 78.2 | 88.3 | 57.5 |
-| detector_hold_525mv | ≥ 600 | mV | 745 | 751 | 713 |
+| detector_hold_100mv | ≥ 50 | mV | 78.7 | 89.0 | 57.8 |
+| detector_hold_525mv | ≥ 600 | mV | 748 | 748 | 716 |
 | detector_chold_10k | ≤ 1.5 | pF | **1.57** | **1.63** | **1.53** |
-| detector_chold_100k | ≤ 2.0 | pF | **2.47** | **2.55** | **2.48** |
-| detector_slope_10k | ≥ 0.1 | V/us | 0.190 | **0.0989** | 0.358 |
-| detector_slope_100k | ≥ 0.5 | V/us | 0.926 | 0.627 | 0.897 |
-| detector_skew_100mv_100k | ≥ -0.4, ≤ 0.4 | us | 0.0847 | 0.0336 | 0.163 |
-| detector_skew_525mv_100k | ≥ -0.4, ≤ 0.4 | us | -0.205 | -0.394 | -0.144 |
-| detector_skew_100mv_10k | ≥ -4, ≤ 4 | us | -0.282 | -0.477 | 0.196 |
-| detector_skew_525mv_10k | ≥ -4, ≤ 4 | us | -1.76 | -3.77 | -0.754 |
-| detector_steady_margin_10k | ≥ 7 | mV | 13.6 | 16.8 | **5.43** |
-| detector_steady_margin_100k | ≥ 7 | mV | 8.13 | 12.5 | **1.41** |
+| detector_chold_100k | ≤ 2.0 | pF | **2.46** | **2.55** | **2.48** |
+| detector_slope_10k | ≥ 0.1 | V/us | 0.192 | **0.0988** | 0.362 |
+| detector_slope_100k | ≥ 0.5 | V/us | 0.926 | 0.632 | 0.898 |
+| detector_skew_100mv_100k | ≥ -0.4, ≤ 0.4 | us | 0.0889 | 0.0716 | 0.165 |
+| detector_skew_525mv_100k | ≥ -0.4, ≤ 0.4 | us | -0.204 | -0.383 | -0.143 |
+| detector_skew_100mv_10k | ≥ -4, ≤ 4 | us | -0.362 | -0.559 | 0.126 |
+| detector_skew_525mv_10k | ≥ -4, ≤ 4 | us | -1.81 | -3.86 | -0.750 |
+| detector_steady_margin_10k | ≥ 7 | mV | 13.7 | 17.0 | **5.53** |
+| detector_steady_margin_100k | ≥ 7 | mV | 13.0 | 15.8 | **5.82** |
 | averager_tau_10k | ≥ 2.4, ≤ 5.8 | bits | 4.01 | **5.85** | 2.44 |
-| averager_tau_100k | ≥ 2.4, ≤ 5.8 | bits | 4.21 | 5.68 | 2.74 |
-| thr_drift_100mv_10k | ≥ -2, ≤ 2 | mV | 0.244 | 0.166 | 0.481 |
-| thr_drift_500mv_10k | ≥ -2, ≤ 2 | mV | **2.48** | 1.01 | **4.00** |
-| thr_drift_100mv_100k | ≥ -2, ≤ 2 | mV | 0.261 | 0.258 | 0.204 |
-| thr_drift_500mv_100k | ≥ -2, ≤ 2 | mV | -0.709 | -1.55 | 0.0788 |
+| averager_tau_100k | ≥ 2.4, ≤ 5.8 | bits | 4.20 | 5.66 | 2.74 |
+| thr_drift_100mv_10k | ≥ -2, ≤ 2 | mV | 0.295 | 0.165 | 0.449 |
+| thr_drift_500mv_10k | ≥ -2, ≤ 2 | mV | **2.43** | 1.35 | **3.90** |
+| thr_drift_100mv_100k | ≥ -2, ≤ 2 | mV | 0.255 | 0.240 | 0.222 |
+| thr_drift_500mv_100k | ≥ -2, ≤ 2 | mV | -0.724 | -1.54 | 0.0920 |
 | quiet_lift_10k | ≥ 7 | mV | 7.69 | 7.05 | 10.3 |
 | quiet_lift_100k | ≥ 7 | mV | 8.30 | 7.41 | 11.5 |
 | quiet_dout_10k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.0038 |
 | quiet_dout_100k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.0038 |
 | quiet_dout_toggle_raised | ≤ 100 | mV | **1200** | **1080** | **1320** |
 | quiet_dout_toggle_cleared | ≤ 100 | mV | < 0.001 | < 0.001 | 0.0041 |
-| power_up_dout_10k | ≤ 100 | mV | **1200** | **1080** | 0.0044 |
+| power_up_dout_10k | ≤ 100 | mV | **1200** | **1080** | **1320** |
 | power_up_dout_100k | ≤ 100 | mV | **1200** | **1080** | 0.0044 |
 | quiet_dout_mismatch_10k | ≤ 100, every one of 30 samples | mV | < 0.001 |  |  |
 | quiet_dout_mismatch_100k | ≤ 100, every one of 30 samples | mV | < 0.001 |  |  |
-| offset_quiet_10k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | **-5.90 to 8.12** |  |  |
-| offset_quiet_100k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -3.60 to 3.48 |  |  |
+| offset_quiet_10k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -5.75 to 6.80 |  |  |
+| offset_quiet_100k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -3.93 to 3.48 |  |  |
 | range_quiet_start_errors | ≤ 0 |  | 0 | 0 | 0 |
-| range_quiet_start_pwd | ≤ 10 | % of a half-bit | **10.4** | **15.7** | 6.52 |
+| range_quiet_start_pwd | ≤ 10 | % of a half-bit | 8.42 | **11.8** | 6.24 |
 | range_return_errors | ≤ 0 |  | 0 | 0 | 0 |
 | schmitt_hysteresis (1.08 V, 1.32 V) | ≥ 100, ≤ 200 | mV | 149, 162 | 184, 192 | 114, 129 |
 | layout_tie_margin (core) | ≥ 0 | um | 3.66 |  |  |
@@ -131,10 +131,10 @@ The project's own rows, for the review's findings (see
 Figures in bold miss their row and stand in `signoff/pending`.
 
 Stretch rows, printed and gating nothing: pulse-width distortion within 8%
-is missed at ss_0c_1v08 by the three 10% cases above. gm within 8% is
+holds everywhere but pwd_500mv_10k at ss_0c_1v08 (8.47%). gm within 8% is
 missed at ff_70c_1v32 (10 kb/s, 11.8%) and ss_0c_1v08 (100 kb/s, 11.1%).
-At 50 mV peak the ff_70c_1v32 runs lose the pattern (four half-bit errors
-at 100 kb/s, and at 10 kb/s dout never rises, so that run gives no figure).
+At 50 mV peak the ff_70c_1v32 runs lose half-bits (three at 10 kb/s and
+four at 100 kb/s).
 
 ## Reader frame
 
@@ -148,7 +148,7 @@ pulses after a quiet start stay long at ss (range_quiet_start_pwd above).
 
 The project needs `signoff`, the sign-off command installed on this
 machine (`signoff help`). CI runs `signoff run` on each configuration in
-`signoff/`:
+`signoff/`, side by side:
 
 | Configuration | Kind | Judges |
 |---|---|---|
@@ -178,12 +178,13 @@ packages first and then calls `make test`.
 
 ## Run time
 
-The last `.ci/run` on a clean clone took 39 minutes of wall time on 8 cores
-and 221 CPU minutes (13,132 s user and 108 s system). That is over the 30-minute aim on 8 cores, and on a
-2-core machine the run would take about two hours, so it stands on the open
-list. The longest single runs are range_change (about 16 minutes a
-corner), the detector bench (about 13 minutes) and the 10 kb/s chain runs
-(about 11 minutes each), all with one ngspice thread.
+The last `.ci/run` on a clean clone took 31.5 minutes of wall time on 8
+cores and 225 CPU minutes (13,411 s user and 110 s system). Both are over
+the aims of 30 minutes and about 200 CPU minutes, and a 2-core machine
+would need about two hours, so the run time stands on the open list. Every
+ngspice run has one thread. The longest single runs are range_change
+(about 14 minutes a corner, and the last to start), the 10 kb/s detector
+bench (8 minutes) and the 10 kb/s chain runs (9 to 10 minutes each).
 
 ## Layout of the repository
 
