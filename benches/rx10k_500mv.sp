@@ -1,5 +1,5 @@
 rx10k_500mv whole chain at 10 kb/s, 500 mV peak at the detector, pattern segment 0110
-.param vtarget=0.5125 fastlevel=0 stoptime=500u
+.param vtarget=0.5125 fastlevel=0 stoptime=500u maxstep=20n
 .param duty=0.5 toggle_one=1 toggle_two=2 halfbit=50u drift_from=49.9u drift_to=149.9u
 .include $ROOT/ip/uluwa.sp
 .include $ROOT/benches/fixtures/coil.sp

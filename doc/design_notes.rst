@@ -345,6 +345,33 @@ The 100 kb/s detector figures carried the 10 kb/s parked level
    at tt and from 1.4 mV to 5.8 mV at ff_70c_1v32. The other figures kept
    their values.
 
+Sign-off run over its time aim
+   A clean-clone CI run took 31.5 minutes on 8 cores and 225 CPU minutes,
+   against 30 minutes and about 200. The 10 kb/s carrier runs held a 3 ns
+   step limit through their quiet chips as well, and the range_change bench
+   ran its 100 kb/s quiet start and its 10 kb/s return in one 625 us run at
+   the 100 kb/s step of 1.5 ns, about 14 minutes a corner.
+
+   * The step limit became a bench parameter (maxstep). We ran rx10k_500mv
+     at ss_0c_1v08, rx10k_100mv and rx10k_50mv at ff_70c_1v32 with limits
+     of 3, 4, 5, 10 and 20 ns (signoff sim, extracted core). Above 3 ns the
+     truncation error sets the step while the carrier is on, so 4 and 5 ns
+     saved only 2 to 8%, while 20 ns saved 23 to 28% by taking long steps
+     in quiet chips. Against 3 ns the pulse width moved by 0.03 point at
+     most, the peak by 0.4 mV, the half-bit errors not at all, and the
+     thr_drift of the 0.5 V run at ss from 1.35 mV to 0.89 mV (4 ns gave
+     the same 0.89 mV). The 10 kb/s benches now take 20 ns, the 100 kb/s
+     benches keep 1.5 ns.
+   * range_change became two benches. range_quiet_start runs the quiet
+     start to the end of its pattern at 1.5 ns and gave the same figures
+     (11.754% at ss_0c_1v08). range_return starts at the settled level of
+     100 kb/s Manchester data, clears fast 12 us after the crest of a high
+     chip and reads two 10 kb/s bits, all at 20 ns.
+   * A shorter chip pair in the 10 kb/s calibration, with each chip's last
+     level standing for its rest, was tried and dropped. hold moves by a few
+     mV through the on chip and decays slowly in the off chip, so
+     its mean came out 0.9 mV low at 100 mV and tt (40.76 mV against 41.63).
+
 Layout
 ------
 

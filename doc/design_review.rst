@@ -60,7 +60,7 @@ Findings
        session, and a return to 10 kb/s starts far above the new hold level.
      - high
      - The parked part tracks through its own resistor, from hold (see S2).
-     - range_change bench (range_return_errors)
+     - range_return bench (range_return_errors)
    * - R6
      - Tenfold density in the tails moves the IN1 knee with the range while
        the starved IN3 knee stays, and gm dips at the low takeover.
@@ -97,7 +97,7 @@ Findings
      - high
      - Confirmed (thr 0.205 V against a hold mean of 0.329 V after 190 us).
        The parked resistor runs from hold with its own lift.
-     - range_change bench (range_quiet_start_errors, range_quiet_start_pwd)
+     - range_quiet_start bench (range_quiet_start_errors, range_quiet_start_pwd)
    * - S3
      - One fixed bleed cannot serve both amplitudes at 100 kb/s, and a
        static-gate MOS diode gives far less than the planned hold at 100 mV.
@@ -154,7 +154,7 @@ Findings
      - high
      - The reader must send a preamble of Manchester zeros until thr is
        within 2% of its settled level, 20 bits at ss_0c_1v08 and 14 at tt.
-       The range_change bench now sends 26 bits. The pulse-width row still
+       The range_quiet_start bench sends 26 bits. The pulse-width row still
        misses at ss, because the fast bleed's gate follows the parked
        capacitor, which is slower than thr from quiet.
      - range_quiet_start_errors, range_quiet_start_pwd

@@ -140,8 +140,8 @@ four at 100 kb/s).
 
 From quiet, the reader must send Manchester zeros until the averager has
 settled within 2% of its level, 14 bits at tt_27c_1v20 and 20 bits at
-ss_0c_1v08 at 100 kb/s (range_change bench, schematic). The range_change
-bench sends a preamble of 26 zeros before its pattern. Even so, the first
+ss_0c_1v08 at 100 kb/s (a longer run of the quiet-start bench, schematic).
+The range_quiet_start bench sends a preamble of 26 zeros before its pattern. Even so, the first
 pulses after a quiet start stay long at ss (range_quiet_start_pwd above).
 
 ## Sign-off
