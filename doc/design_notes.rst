@@ -372,6 +372,10 @@ Sign-off run over its time aim
      mV through the on chip and decays slowly in the off chip, so
      its mean came out 0.9 mV low at 100 mV and tt (40.76 mV against 41.63).
 
+   The clean-clone run of the change took 21.7 minutes and 158 CPU minutes.
+   thr_drift_500mv_10k moved from 3.9 mV to 4.5 mV at ff_70c_1v32 and stays
+   open. pwd_500mv_10k at ss_0c_1v08 went from 8.47% to 8.43%.
+
 Layout
 ------
 

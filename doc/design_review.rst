@@ -144,7 +144,7 @@ Findings
        preamp's fall grew, because out rose to the supply and dragged the
        folding node with it. A weak clamp from out to vss on the fold gate
        line now keeps the folding node off the supply. Every pwd row holds
-       8% at the three corners but pwd_500mv_10k at ss (8.5%). At the
+       8% at the three corners but pwd_500mv_10k at ss (8.4%). At the
        crossing of ff, 70 C, 1.32 V and wcs passives the 100 mV case reads
        12.7%, with the lift at 16.4 mV (open item crossing_lift).
      - stretch rows pwd_*_margin (8%) beside the four pwd rows
@@ -242,7 +242,7 @@ the other blocks as schematics.
      - 0.926 V/us
    * - R3
      - rise and fall crossing of sig against thr, 100 mV peak
-     - 0.86 us, 1.23 us
+     - 0.87 us, 1.23 us
      - 0.55 us, 0.46 us
    * - R3
      - rise and fall crossing of sig against thr, 525 mV peak
@@ -253,13 +253,14 @@ the other blocks as schematics.
      - 7.69 mV
      - 8.30 mV
    * - R5
-     - half-bit errors after fast is cleared in the tail of a 100 kb/s
-       pattern, then two 10 kb/s bits at 500 mV (range_change bench)
+     - half-bit errors of two 10 kb/s bits at 500 mV after fast is
+       cleared in quiet, 12 us after settled 100 kb/s data (range_return
+       bench)
      - 0
      -
    * - S2, V4
      - errors and pulse-width distortion of a 100 kb/s pattern after a
-       26-bit preamble from quiet at 500 mV (range_change bench)
+       26-bit preamble from quiet at 500 mV (range_quiet_start bench)
      -
      - 0, 8.42%
    * - V2

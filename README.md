@@ -54,13 +54,13 @@ Locked rows of the specification, whole chain with the core extracted:
 | errors_100mv_100k | ≤ 0 |  | 0 | 0 | 0 |
 | errors_500mv_10k | ≤ 0 |  | 0 | 0 | 0 |
 | errors_500mv_100k | ≤ 0 |  | 0 | 0 | 0 |
-| amplitude_100mv_10k | ≥ 95, ≤ 100 | mV | 97.9 | 97.7 | 98.1 |
+| amplitude_100mv_10k | ≥ 95, ≤ 100 | mV | 97.9 | 97.9 | 98.1 |
 | amplitude_100mv_100k | ≥ 95, ≤ 100 | mV | 98.0 | 97.9 | 98.5 |
-| amplitude_500mv_10k | ≥ 500, ≤ 525 | mV | 514 | 513 | 514 |
+| amplitude_500mv_10k | ≥ 500, ≤ 525 | mV | 514 | 513 | 513 |
 | amplitude_500mv_100k | ≥ 500, ≤ 525 | mV | 509 | 509 | 505 |
-| pwd_100mv_10k | ≤ 10 | % of a half-bit | 1.35 | 1.25 | 2.76 |
+| pwd_100mv_10k | ≤ 10 | % of a half-bit | 1.35 | 1.25 | 2.77 |
 | pwd_100mv_100k | ≤ 10 | % of a half-bit | 2.46 | 1.54 | 7.38 |
-| pwd_500mv_10k | ≤ 10 | % of a half-bit | 4.52 | 8.47 | 1.75 |
+| pwd_500mv_10k | ≤ 10 | % of a half-bit | 4.52 | 8.43 | 1.74 |
 | pwd_500mv_100k | ≤ 10 | % of a half-bit | 6.05 | 7.25 | 5.44 |
 | supply_10k | ≤ 0.8 | uA | 0.223 |  |  |
 | supply_100k | ≤ 8 | uA | 1.82 |  |  |
@@ -91,22 +91,22 @@ The project's own rows, for the review's findings (see
 
 | Row | Limit | Unit | tt_27c_1v20 | ss_0c_1v08 | ff_70c_1v32 |
 |---|---|---|---|---|---|
-| detector_hold_100mv | ≥ 50 | mV | 78.7 | 89.0 | 57.8 |
-| detector_hold_525mv | ≥ 600 | mV | 748 | 748 | 716 |
+| detector_hold_100mv | ≥ 50 | mV | 78.7 | 89.1 | 57.8 |
+| detector_hold_525mv | ≥ 600 | mV | 748 | 747 | 717 |
 | detector_chold_10k | ≤ 1.5 | pF | **1.57** | **1.63** | **1.53** |
 | detector_chold_100k | ≤ 2.0 | pF | **2.46** | **2.55** | **2.48** |
-| detector_slope_10k | ≥ 0.1 | V/us | 0.192 | **0.0988** | 0.362 |
+| detector_slope_10k | ≥ 0.1 | V/us | 0.192 | **0.0987** | 0.362 |
 | detector_slope_100k | ≥ 0.5 | V/us | 0.926 | 0.632 | 0.898 |
 | detector_skew_100mv_100k | ≥ -0.4, ≤ 0.4 | us | 0.0889 | 0.0716 | 0.165 |
 | detector_skew_525mv_100k | ≥ -0.4, ≤ 0.4 | us | -0.204 | -0.383 | -0.143 |
-| detector_skew_100mv_10k | ≥ -4, ≤ 4 | us | -0.362 | -0.559 | 0.126 |
-| detector_skew_525mv_10k | ≥ -4, ≤ 4 | us | -1.81 | -3.86 | -0.750 |
+| detector_skew_100mv_10k | ≥ -4, ≤ 4 | us | -0.362 | -0.556 | 0.124 |
+| detector_skew_525mv_10k | ≥ -4, ≤ 4 | us | -1.81 | -3.86 | -0.753 |
 | detector_steady_margin_10k | ≥ 7 | mV | 13.7 | 17.0 | **5.53** |
 | detector_steady_margin_100k | ≥ 7 | mV | 13.0 | 15.8 | **5.82** |
 | averager_tau_10k | ≥ 2.4, ≤ 5.8 | bits | 4.01 | **5.85** | 2.44 |
 | averager_tau_100k | ≥ 2.4, ≤ 5.8 | bits | 4.20 | 5.66 | 2.74 |
-| thr_drift_100mv_10k | ≥ -2, ≤ 2 | mV | 0.295 | 0.165 | 0.449 |
-| thr_drift_500mv_10k | ≥ -2, ≤ 2 | mV | **2.43** | 1.35 | **3.90** |
+| thr_drift_100mv_10k | ≥ -2, ≤ 2 | mV | 0.337 | 0.201 | 0.475 |
+| thr_drift_500mv_10k | ≥ -2, ≤ 2 | mV | **2.42** | 0.889 | **4.50** |
 | thr_drift_100mv_100k | ≥ -2, ≤ 2 | mV | 0.255 | 0.240 | 0.222 |
 | thr_drift_500mv_100k | ≥ -2, ≤ 2 | mV | -0.724 | -1.54 | 0.0920 |
 | quiet_lift_10k | ≥ 7 | mV | 7.69 | 7.05 | 10.3 |
@@ -131,7 +131,7 @@ The project's own rows, for the review's findings (see
 Figures in bold miss their row and stand in `signoff/pending`.
 
 Stretch rows, printed and gating nothing: pulse-width distortion within 8%
-holds everywhere but pwd_500mv_10k at ss_0c_1v08 (8.47%). gm within 8% is
+holds everywhere but pwd_500mv_10k at ss_0c_1v08 (8.43%). gm within 8% is
 missed at ff_70c_1v32 (10 kb/s, 11.8%) and ss_0c_1v08 (100 kb/s, 11.1%).
 At 50 mV peak the ff_70c_1v32 runs lose half-bits (three at 10 kb/s and
 four at 100 kb/s).
@@ -178,13 +178,13 @@ packages first and then calls `make test`.
 
 ## Run time
 
-The last `.ci/run` on a clean clone took 31.5 minutes of wall time on 8
-cores and 225 CPU minutes (13,411 s user and 110 s system). Both are over
-the aims of 30 minutes and about 200 CPU minutes, and a 2-core machine
-would need about two hours, so the run time stands on the open list. Every
-ngspice run has one thread. The longest single runs are range_change
-(about 14 minutes a corner, and the last to start), the 10 kb/s detector
-bench (8 minutes) and the 10 kb/s chain runs (9 to 10 minutes each).
+The last `.ci/run` on a clean clone (commit 29757b0, 8 cores, an empty
+HOME) took 21.7 minutes of wall time and 158 CPU minutes (9,415 s user and
+71 s system), within the aims of 30 minutes and about 200 CPU minutes. By
+its CPU time, a 2-core machine would need about 80 minutes. Every ngspice
+run has one thread. The longest single runs are the 10 kb/s chain runs
+(6 to 7 minutes each), range_quiet_start (6.5 minutes a corner) and the
+10 kb/s detector bench (5.5 minutes a corner).
 
 ## Layout of the repository
 
