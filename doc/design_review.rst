@@ -8,7 +8,7 @@ its netlists, benches and waveforms (cases V1 to V6 and W1 to W3). The
 table keeps each failing case that held, in our own
 words, with the fix that the circuit now carries and the bench or row that
 shows it. Figures at the typical corner are listed under the table and come
-from the sign-off run named there, on the schematic.
+from the sign-off run named there, with the preamp core extracted.
 
 Findings
 --------
