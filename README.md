@@ -178,15 +178,14 @@ packages first and then calls `make test`.
 
 ## Run time
 
-The last `.ci/run` on a clean clone (commit 34e3d41, 8 cores, an empty
-HOME) took 20.9 minutes of wall time and 153 CPU minutes (9,132 s user and
-69 s system), within the aims of 30 minutes and about 200 CPU minutes. By
-its CPU time, a 2-core machine would need about 80 minutes. The run of
-29757b0 before it, 21.7 minutes and 158 CPU minutes, gave the same
-figures. Every ngspice
-run has one thread. The longest single runs are the 10 kb/s chain runs
-(6 to 7 minutes each), range_quiet_start (6.5 minutes a corner) and the
-10 kb/s detector bench (5.5 minutes a corner).
+The last `.ci/run` on a clean clone (commit aca7419, 8 cores, an empty
+HOME) took 21.6 minutes of wall time and 158 CPU minutes (9,399 s user and
+73 s system), within the aims of 30 minutes and about 200 CPU minutes. By
+its CPU time, a 2-core machine would need about 80 minutes. The runs of
+29757b0 and 34e3d41 before it, 21.7 and 20.9 minutes, gave the same
+figures. Every ngspice run has one thread. The longest single runs are the
+10 kb/s chain runs (6 to 7 minutes each), range_quiet_start (6.5 minutes a
+corner) and the 10 kb/s detector bench (5.5 minutes a corner).
 
 ## Layout of the repository
 
