@@ -5,14 +5,34 @@ PYTHON := python3
 # its own. Two layout builds sharing /tmp broke one of them.
 KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all chain test pytest signoff pending patterns install layout picture
+.PHONY: all chain test pytest signoff pending patterns pattern ber install layout model picture plots
 
 # MAIN JOB
 all: chain
 
 # The chain simulates the drawn core extracted, so the layout comes first.
-chain: install layout
+chain: install layout model
 	signoff sim $(CONFIG) rx10k_100mv --corner $(CORNER)
+
+# WAKE FRAME RECORD
+# The whole frame from quiet at the three main corners, one signoff sim a
+# job. The 10 kb/s frame takes about 37 minutes of CPU a corner, so start
+# make pattern in the background. Failed runs are still written to the record.
+# Each run gets its own --out folder. signoff sim locks and empties the
+# folder of a bench, so corners of one bench can neither run side by side
+# nor keep their results one after the other.
+RECORDS := signoff/records/uluwa_records.toml
+FRAMES := frame_10k_100mv frame_100k_100mv
+FRAME_CORNERS := tt_27c_1v20 ss_0c_1v08 ff_70c_1v32
+FRAME_RUNS := $(foreach bench,$(FRAMES),$(FRAME_CORNERS:%=frame-$(bench).%))
+
+pattern: install layout model
+	-$(MAKE) -k -j6 --output-sync=target $(FRAME_RUNS)
+	$(PYTHON) -m uluwa.record --output doc/pattern_record.rst
+
+frame-%:
+	@mkdir -p build/pattern
+	/usr/bin/time -f '%U %S' -o build/pattern/$*.cpu signoff sim $(RECORDS) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --out build/signoff/uluwa_records.sim.$*
 
 # WHAT CI RUNS
 # install comes first, so make test works as the first command on a fresh clone
@@ -26,7 +46,7 @@ pytest:
 # The core's short run fills cores that the main run leaves idle.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
+signoff: layout model
 	$(MAKE) -k -j2 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
 signoff-%:
@@ -44,8 +64,41 @@ layout:
 	signoff extract signoff/uluwa_preamp.toml uluwa_preamp
 	$(PYTHON) layout/merge_fingers.py build/extracted/uluwa_preamp.spice build/extracted/uluwa_preamp.merged.spice
 
+# ENVELOPE MODEL
+model:
+	mkdir -p build/model
+	openvaf model/uluwa.va -o build/model/uluwa.osdi
+
+# BIT-ERROR RECORD
+# The model's bit errors over 2000 bits a range at each amplitude, with its
+# input noise and fixed seeds, at the three main corners.
+BER_CORNERS := tt_27c_1v20 ss_0c_1v08 ff_70c_1v32
+
+ber: install layout model
+	-$(MAKE) -k -j3 --output-sync=target $(BER_CORNERS:%=ber-%)
+	$(PYTHON) -m pip install --quiet '.[plot]'
+	$(PYTHON) doc/plots/ber_vs_amplitude.py $(BER_CORNERS)
+
+ber-%:
+	signoff sim $(RECORDS) ber --corner $* --out build/signoff/uluwa_records.sim.ber.$*
+
 picture: layout
 	$(KLAYOUT) -r layout/preamp_png.py
+
+# DATASHEET PLOTS
+# One signoff sim a bench runs the three corners into one folder, which the
+# scripts read. signoff sim exits 1 when a row misses, so its status is
+# ignored and the scripts stop on any file that a run did not write.
+PLOT_CORNERS := tt_27c_1v20,ss_0c_1v08,ff_70c_1v32
+
+plots: layout model
+	-signoff sim $(CONFIG) delay --corner $(PLOT_CORNERS)
+	-signoff sim $(CONFIG) gm --corner $(PLOT_CORNERS)
+	-signoff sim $(CONFIG) model --corner $(PLOT_CORNERS)
+	$(PYTHON) -m pip install --quiet '.[plot]'
+	$(PYTHON) doc/plots/delay_vs_cm.py
+	$(PYTHON) doc/plots/gm_vs_cm.py
+	$(PYTHON) doc/plots/hold_vs_amplitude.py
 
 # GENERATED FIXTURES
 patterns:
@@ -53,6 +106,8 @@ patterns:
 	$(PYTHON) -m uluwa.pattern --bits 0110 --preamble 8 --rate 100e3 --edge 100e-9 --lead 1 --tail 1 > benches/fixtures/pattern_0110_100k.sp
 	$(PYTHON) -m uluwa.pattern --bits 0110 --preamble 26 --rate 100e3 --lead 2 --tail 1 --start 10e-6 > benches/fixtures/pattern_quiet_start_100k.sp
 	$(PYTHON) -m uluwa.pattern --bits 01 --rate 10e3 --lead 1 --tail 1 --start 10e-6 > benches/fixtures/pattern_return_10k.sp
+	$(PYTHON) -m uluwa.pattern --hex C5A9 --preamble 26 --rate 10e3 --lead 2 --tail 1 > benches/fixtures/pattern_frame_10k.sp
+	$(PYTHON) -m uluwa.pattern --hex C5A9 --preamble 26 --rate 100e3 --lead 2 --tail 1 > benches/fixtures/pattern_frame_100k.sp
 
 install:
 	$(PYTHON) -m pip install --quiet '.[test]'

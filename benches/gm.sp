@@ -45,6 +45,7 @@ end
 let gm_slow=(dc1.vout#branch-dc2.vout#branch)/2m
 let gm_fast=(dc3.vout#branch-dc4.vout#branch)/2m
 let common=dc1.v(cm)
+wrdata gm_vs_cm.txt common gm_slow gm_fast
 let index=0
 let mid_index=-1
 while index < length(common)

@@ -1058,3 +1058,99 @@ Mismatch records of the 100 kb/s chain
    stayed within 1.37 to 1.48 us at 100 mV and 0.97 to 1.06 us at 0.5 V.
    An earlier record of five samples each on the schematic gave 1.1% to
    3.9% and 5.0% to 6.6%.
+
+Decision delay
+--------------
+
+Decision delay twice its target
+   The delay bench (benches/delay.sp, extracted core) steps inp by 20 mV
+   either side of the common mode through the carrier filter resistor, with
+   inn on a thr-like node. The preamp and Schmitt take 4.3 us at 10 kb/s and
+   1.0 us at 100 kb/s at tt_27c_1v20, against the plan's targets of 2 us and
+   0.2 us. out carries about 55 to 62 fF with the Schmitt, and 20 mV of
+   overdrive gives only about 12 nA at 10 kb/s and 89 nA at 100 kb/s, so
+   out slews slowly over the half volt from its rest to the trip point. The
+   model bench's steps at 20 mV and 60 mV put about 1.1 us and 0.38 us of
+   that in a lag ahead of the output slew, the recovery of the summer's
+   inner nodes. The rise is 0.75 to 1.8 us slower than the fall at 10 kb/s,
+   because bottom_right sits near 0.07 V while out rests low and must come
+   back first. A low-side clamp beside xclamp_out (NMOS w = 0.3 um,
+   l = 5 um, gate on ncasc) cut the 10 kb/s rise from 4.76 us to 3.11 us in
+   a scratch copy of the core at tt. It is not in the design, since it
+   changes the drawn core. The targets are not rows of the specification,
+   and the chain's pulse-width rows hold with these delays.
+
+Delay spread first defined over both edges
+   The first delay_spread figure took the largest minus the smallest delay
+   over both edges and every common mode. That folded the fixed rise-fall
+   difference of 1.0 us at 10 kb/s into the spread, which then read 1.4 to
+   2.1 us. The difference moves no edge as the field strength changes, and
+   the chain's pulse-width rows carry it already, so the spread is now taken
+   for each edge across common mode and the larger counts. The difference is
+   printed on its own as delay_skew. delay_spread_100k still reads 0.1007 us
+   at ss_0c_1v08 against its 0.1 us bound and is listed.
+
+Envelope model
+--------------
+
+The model (model/uluwa.va) is refitted at every corner by the model bench
+(model/bench.py) from block runs of the same netlists that the chain
+simulates, preamp core extracted. These notes keep what went wrong while
+it was brought up at tt_27c_1v20.
+
+Single-pole preamp was 15% fast at 100 kb/s
+   The first preamp model was a transconductor into one capacitance, set so
+   that a 20 mV step gave the transistors' delay. On the chain's pattern it
+   gave 1.21 us against the transistors' 1.43 us at 100 kb/s (15.5%). The
+   transistors' delay at 60 mV is 0.55 us against 0.81 us at 20 mV, far
+   more than a slew alone leaves, so a lag of about 0.38 us sits ahead of
+   the slew. The model now passes the current through one lag fitted from
+   the two steps, and keeps an output capacitance for each edge. The 10 kb/s
+   rises, 0.7 us early before, then matched as well.
+
+Carrier filter read from AC was too fast
+   An AC run with hold forced gave a filter time constant of 17 to 23 ns,
+   since out then rests at its limit and the pairs carry no Miller charge.
+   In the chain, sig lags hold by 70 to 90 ns on every edge. The time
+   constant is now the lag of sig behind hold through the 100 mV burst,
+   with the preamp switching as in the chain.
+
+Bleed rate depends on hold
+   The first fall fit, a bleed that saturates near vss, needed a knee width
+   of 0.49 V at 100 kb/s (ff_70c_1v32) to meet both the 100 mV and the
+   0.5 V falls, far from the mirror's real saturation. The averager's
+   strings draw (hold - thr) / R from hold on top of the mirrored bleed, so
+   the fall is now fitted by least squares as a saturating bleed plus that
+   string current.
+
+Clamp stalled the transient
+   The swing clamp of the first model had a conductance of 100 gm, which
+   with 20 fF on out gave a node time constant of tens of ps, and one step
+   run crawled on at about 0.2 ns a step near the lower limit for over ten
+   minutes. The clamp conductance
+   is now c_out per ns. Each range also keeps its own swing limits, since
+   out rests at 0.06 V at 10 kb/s and at 0.18 V at 100 kb/s.
+
+OpenVAF names
+   floor is a reserved word in Verilog-A and stopped the compile. A model
+   parameter cannot be set on an instance in ngspice, so the coil's
+   amplitude is declared as an instance parameter.
+
+Wake frame
+----------
+
+The whole frame on transistors
+   make pattern ran the 26-bit preamble and 0xC5A9 from quiet at 100 mV,
+   both ranges, three corners, core extracted (doc/pattern_record.rst). No
+   chip or bit was lost. The first preamble pulses are long while the
+   averager settles from quiet, up to 30.9% of a half-bit at ss and
+   100 kb/s. The wake pattern alone reads 1.3% to 4.0% at 10 kb/s, and
+   4.5%, 2.9% and 10.4% at 100 kb/s (tt, ss, ff). The ff figure is over
+   the 10% limit, while the four-bit segment of rx100k_100mv reads 7.4%
+   there, so the segment does not hold for the whole pattern. It is listed
+   as frame_pwd.
+
+Runs of one bench at several corners
+   signoff sim locks and empties the folder of a bench, so corners of one
+   bench started side by side stopped each other. make pattern and make ber
+   give each run its own --out folder.

@@ -1,0 +1,163 @@
+ULUWA datasheet
+===============
+
+ULUWA is a 13.56 MHz on-off-keyed wake-up receiver macro on IHP SG13G2 for
+a body-worn sensor patch. A threshold-compensated MOS doubler rectifies the
+carrier, an averager follows the mean of the detector output as the slicing
+threshold, a constant-gm rail-to-rail preamplifier with three NMOS and three
+PMOS pairs compares the two, and a Schmitt trigger drives ``dout``. The pin
+``fast`` selects 10 kb/s or, at ten times the bias, 100 kb/s.
+
+Every figure below names the run that made it and the netlist that it
+simulated. "Extracted core" means the drawn preamp core extracted
+(capacitance only) with the other blocks as schematics, which is how every
+transistor bench of the sign-off runs. "Model" means the envelope model
+refitted at that corner. Figures marked CI come from the sign-off run of
+``.ci/run`` named in the README, from its ``spec/values.csv``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - rf_in
+     - in
+     - 13.56 MHz, 0.1 to 0.5 V peak
+     - carrier from the matching network
+   * - iref
+     - in
+     - 50 nA into the pin
+     - bias reference
+   * - fast
+     - in
+     - CMOS
+     - 0 selects 10 kb/s, 1 selects 100 kb/s
+   * - dout
+     - out
+     - CMOS, one kit inverter load
+     - high while the carrier is on, low in quiet
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - 0 to 70 C
+
+Reader frame
+------------
+
+The reader sends a preamble of Manchester zeros (IEEE 802.3 convention, a
+zero is carrier on then off) and then the 16-bit wake pattern 0xC5A9, most
+significant bit first. From quiet the preamble must last 26 bits in either
+range, so that the averager settles before the pattern. The first pulses of
+the preamble come out long while it settles, up to 31% of a half-bit at
+100 kb/s, and carry no data.
+
+The whole frame ran on transistors from a quiet start at 100 mV peak
+(``make pattern``, extracted core, doc/pattern_record.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Corner
+     - Bit errors of 42
+     - Pulse-width distortion, wake pattern (% of a half-bit)
+     - Same, whole frame
+   * - 10 kb/s
+     - tt_27c_1v20
+     - 0
+     - 1.29
+     - 10.9
+   * - 10 kb/s
+     - ss_0c_1v08
+     - 0
+     - 1.26
+     - 11.2
+   * - 10 kb/s
+     - ff_70c_1v32
+     - 0
+     - 3.99
+     - 5.98
+   * - 100 kb/s
+     - tt_27c_1v20
+     - 0
+     - 4.54
+     - 28.8
+   * - 100 kb/s
+     - ss_0c_1v08
+     - 0
+     - 2.91
+     - 30.9
+   * - 100 kb/s
+     - ff_70c_1v32
+     - 0
+     - **10.4**
+     - 17.1
+
+The wake pattern misses the 10% limit at ff_70c_1v32 and 100 kb/s, and the
+item stands open (frame_pwd).
+
+Characteristics
+---------------
+
+FIGURES_TABLE
+
+Sleep current
+-------------
+
+SLEEP_TABLE
+
+Area
+----
+
+- Drawn preamp core: 220.0 um by 252.3 um, 55,510 um2 (the GDS of
+  ``make layout``), against the plan's 0.01 mm2.
+- Whole macro, an estimate from device areas rather than a layout: 0.094
+  mm2. The other blocks' devices take 19,120 um2 (gate with source and drain
+  strips, cmim plates, rhigh bodies), doubled for spacing and wiring, plus
+  the drawn core (``python3 doc/plots/macro_area.py``). Most of it is the
+  averager's 14 pF parked capacitor and its two resistor strings.
+
+Curves
+------
+
+.. figure:: gm_vs_cm.png
+
+   Input-stage gm against common mode in both ranges at the three corners
+   (``make plots``, signoff sim gm, extracted core).
+
+.. figure:: delay_vs_cm.png
+
+   Preamp and Schmitt decision delay against common mode for a 20 mV step,
+   both ranges, three corners (``make plots``, signoff sim delay, extracted
+   core).
+
+.. figure:: hold_vs_amplitude.png
+
+   Detector hold against the carrier peak at rf_in, transistor points from
+   the model bench's bursts and the model's fitted curve (signoff sim model,
+   extracted core).
+
+.. figure:: ber_vs_amplitude.png
+
+   Bit-error rate against amplitude over 2000 random bits a range
+   (``make ber``, model with its estimated input noise).
+
+.. figure:: preamp_layout.png
+
+   The drawn preamp core (``make picture``).
+
+Limits of the figures
+---------------------
+
+- The input noise of the model is an estimate from ``.noise`` of the
+  preamp, integrated from a hundredth of the bit rate up to the preamp's
+  unity-gain frequency and injected as a seeded white source. ngspice's
+  devices are silent in transient, so no transistor run carries noise.
+- The model's decision delay matches the transistors' on the chain's
+  pattern at tt_27c_1v20 (model_delay). At the other corners the model is
+  refitted but not compared.

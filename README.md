@@ -138,11 +138,34 @@ four at 100 kb/s).
 
 ## Reader frame
 
-From quiet, the reader must send Manchester zeros until the averager has
-settled within 2% of its level, 14 bits at tt_27c_1v20 and 20 bits at
-ss_0c_1v08 at 100 kb/s (a longer run of the quiet-start bench, schematic).
-The range_quiet_start bench sends a preamble of 26 zeros before its pattern. Even so, the first
-pulses after a quiet start stay long at ss (range_quiet_start_pwd above).
+From quiet, the reader sends a preamble of 26 Manchester zeros and then the
+wake pattern 0xC5A9, in either range. `make pattern` runs that whole frame
+on transistors at 100 mV peak, from a quiet start, in both ranges at the
+three corners, with the core extracted, and writes `doc/pattern_record.rst`.
+Every run recovered all 42 bits. The wake pattern alone reads 1.3% to 4.0%
+pulse-width distortion at 10 kb/s and 4.5%, 2.9% and 10.4% at 100 kb/s
+(tt, ss, ff). The ff figure misses the 10% limit, which the four-bit
+segment at that corner (7.4%) does not show, and it stands open as
+frame_pwd. The first preamble pulses come out long while the averager
+settles, up to 31% at 100 kb/s, and carry no data.
+
+## Envelope model
+
+`model/uluwa.va` (compiled with OpenVAF by `make model`) holds the detector,
+averager, preamp and Schmitt trigger at envelope level, one module a block,
+with the coil's envelope response at its input. The model bench
+(`model/bench.py`, bench `model` of `signoff/uluwa.toml`) refits it at each
+corner from block runs of the same netlists, core extracted: detector
+bursts for hold against amplitude, rise and fall, AC for the averager,
+DC sweeps and two step sizes for the preamp's gm, limits, swing and lag,
+and `.noise` for its input noise. It then runs the model on the chain's
+pattern in both ranges, and at the typical process the two 100 mV chain
+benches on transistors, and prints delay_error_pct for model_delay.
+`make ber` runs the model over 2000 random bits a range with its noise
+(an estimate from `.noise`) and fixed seeds, from 20 mV to 500 mV peak, and
+writes `doc/ber_record.rst` and `doc/ber_vs_amplitude.png`.
+
+The datasheet is `doc/datasheet.rst`.
 
 ## Sign-off
 
@@ -152,7 +175,7 @@ machine (`signoff help`). CI runs `signoff run` on each configuration in
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| `signoff/uluwa.toml` | models | the locked rows in `signoff/uluwa.limits.toml` and the project's rows for the detector, the averager, the quiet threshold and offset, range changes, power-up and the Schmitt trigger, with the preamp core extracted |
+| `signoff/uluwa.toml` | models | the locked rows in `signoff/uluwa.limits.toml` and the project's rows for the detector, the averager, the quiet threshold and offset, range changes, power-up, the Schmitt trigger, the decision delay's spread and the model's fitted hold, with the preamp core extracted, and the stealing-pair and detector faults |
 | `signoff/uluwa_preamp.toml` | analog | DRC, LVS and extraction of the drawn core, the locked gm rows in `signoff/uluwa_preamp.limits.toml` on the extracted core, the rule margins and the layout fault |
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -160,6 +183,9 @@ every failure stands on the open list in `signoff/pending`, which CI
 prints. `signoff/crossings/uluwa_crossings.toml` adds the crossings of the
 specified ranges as extra corners. It is run bench by bench with
 `signoff sim`, outside CI, and its figures are in `doc/design_notes.rst`.
+`signoff/records/uluwa_records.toml` holds the long records (the whole
+frame and the bit-error runs), which `make pattern` and `make ber` run
+outside CI.
 
 ## Set-up and use
 
@@ -168,13 +194,21 @@ make
 make test
 ```
 
-`make` installs the `uluwa` package (Manchester envelopes and the dout
-measurement), draws and extracts the preamp core, and runs the whole chain
+`make` installs the `uluwa` package (Manchester envelopes, the dout
+measurement and the bit-error count), draws and extracts the preamp core,
+compiles the envelope model, and runs the whole chain
 at the typical corner on the pattern segment (rx10k_100mv), printing its
 half-bit errors and pulse-width distortion. `make test` runs what CI runs:
 it installs the Python packages, then runs pytest, `signoff run` on each
 configuration and prints the open list. `.ci/run` installs the system
 packages first and then calls `make test`.
+
+| Target | Runs | Time |
+|---|---|---|
+| `make pattern` | the whole frame on transistors, both ranges, three corners | about 37 CPU minutes a 10 kb/s run, 7 a 100 kb/s run |
+| `make ber` | the model's bit errors, both ranges, three corners | see `doc/ber_record.rst` |
+| `make plots` | gm and delay against common mode for the datasheet | about 3 CPU minutes |
+| `make picture` | the layout picture | seconds |
 
 ## Run time
 
@@ -192,9 +226,10 @@ corner) and the 10 kb/s detector bench (5.5 minutes a corner).
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a block, and the top `uluwa` that wires them |
+| `model/` | the Verilog-A envelope model, its characterisation and fit, the model bench and the bit-error runs |
 | `benches/` | ngspice decks, one a bench, and shared fixtures (coil model, generated envelopes) |
-| `uluwa/` | Python package: envelope PWL and dout measurement |
+| `uluwa/` | Python package: envelope PWL, dout measurement, bit-error count and the frame record |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | klayout.db script of the preamp core, its picture, finger merging for the chain and the rule-margin script |
 | `signoff/` | sign-off configurations, the copied locks, the crossings configuration and the open list |
-| `doc/` | design review table, design notes and the layout picture |
+| `doc/` | datasheet, design review table, design notes, the frame and bit-error records, the datasheet's plots and their scripts (`doc/plots/`) |
