@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from uluwa.measure import (
     MeasureError, decision_delay, expected_edges, find_crossings, match_edges, read_wrdata,
-    sample_chips, window_from,
+    run_file_and_supply, sample_chips, window_from,
 )
 from uluwa.pattern import MANCHESTER, chip_sequence, hex_to_bits
 
@@ -166,24 +165,8 @@ def main(argv=None):
         parser.error(f"not a bit pattern: {pattern!r}")
     sent = "0" * args.preamble + pattern
 
-    path = args.file
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            return fail("SIGNOFF_DIR is not set and no --file given")
-        path = Path(os.environ["SIGNOFF_DIR"]) / "dout.txt"
-
-    vdd = args.vdd
-    if vdd is None:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError:
-            return fail("SIGNOFF_VDD is not set and no --vdd given")
-        except ValueError:
-            return fail(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
-    if not vdd > 0:
-        return fail(f"supply {vdd:g} V is not positive")
-
     try:
+        path, vdd = run_file_and_supply(args.file, args.vdd)
         time, value = read_wrdata(path)
         time, value = window_from(time, value, args.start)
     except MeasureError as error:

@@ -210,6 +210,24 @@ def window_from(time, value, start):
 
 # COMMAND LINE
 
+def run_file_and_supply(path, vdd):
+    """dout's wrdata file and the supply, from the options or else the sign-off run's environment."""
+    if path is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise MeasureError("SIGNOFF_DIR is not set and no --file given")
+        path = Path(os.environ["SIGNOFF_DIR"]) / "dout.txt"
+    if vdd is None:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError:
+            raise MeasureError("SIGNOFF_VDD is not set and no --vdd given") from None
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd:g} V is not positive")
+    return path, vdd
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m uluwa.measure",
@@ -229,26 +247,10 @@ def main(argv=None):
         print(f"uluwa.measure: {message}", file=sys.stderr)
         return 2
 
-    path = args.file
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            return fail("SIGNOFF_DIR is not set and no --file given")
-        path = Path(os.environ["SIGNOFF_DIR"]) / "dout.txt"
-
-    vdd = args.vdd
-    if vdd is None:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError:
-            return fail("SIGNOFF_VDD is not set and no --vdd given")
-        except ValueError:
-            return fail(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
-    if not vdd > 0:
-        return fail(f"supply {vdd:g} V is not positive")
-
     if args.prefix and not args.prefix.replace("_", "").isalnum():
         return fail(f"prefix {args.prefix!r} is not a plain name")
     try:
+        path, vdd = run_file_and_supply(args.file, args.vdd)
         time, value = read_wrdata(path)
         time, value = window_from(time, value, args.start)
     except MeasureError as error:

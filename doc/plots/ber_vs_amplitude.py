@@ -52,19 +52,11 @@ def main():
             axis.semilogy([p[0] for p in points if p[2]], [p[1] for p in points if p[2]], "v",
                           color=runs.COLORS.get(corner, "k"), markersize=4)
         axis.set_xscale("log")
-        axis.set_title(label, fontsize=9)
-        axis.set_xlabel("carrier peak at rf_in (mV)", fontsize=8)
-        axis.set_ylabel("bit-error rate", fontsize=8)
-        axis.tick_params(labelsize=7)
+        runs.style(axis, label, "carrier peak at rf_in (mV)", "bit-error rate")
         axis.grid(alpha=0.3, which="both")
     axes[0].legend(fontsize=7, loc="upper right")
-    figure.suptitle("Bit-error rate against amplitude, 2000 bits (triangles: no error, drawn at 1/4000)",
-                    fontsize=9)
-    figure.text(0.5, 0.01, "make ber, envelope model fitted on the extracted preamp core", ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    output = runs.ROOT / "doc" / "ber_vs_amplitude.png"
-    figure.savefig(output)
-    print(f"wrote {output.relative_to(runs.ROOT)}")
+    runs.save(figure, "Bit-error rate against amplitude, 2000 bits (triangles: no error, drawn at 1/4000)",
+              "make ber, envelope model fitted on the extracted preamp core", "ber_vs_amplitude.png")
 
 
 if __name__ == "__main__":

@@ -14,19 +14,12 @@ def main():
             color = runs.COLORS[corner]
             axis.plot(data[:, 0], data[:, 1], "-o", color=color, markersize=3, label=f"{corner} rise")
             axis.plot(data[:, 0], data[:, 2], "--s", color=color, markersize=3, label=f"{corner} fall")
-        axis.set_title(label, fontsize=9)
-        axis.set_xlabel("input common mode (V)", fontsize=8)
-        axis.set_ylabel("decision delay (us)", fontsize=8)
+        runs.style(axis, label, "input common mode (V)", "decision delay (us)")
         axis.set_ylim(bottom=0)
-        axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[1].legend(fontsize=6, loc="lower right")
-    figure.suptitle("Preamp and Schmitt decision delay, 20 mV overdrive step", fontsize=10)
-    figure.text(0.5, 0.01, runs.caption("delay"), ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    output = runs.ROOT / "doc" / "delay_vs_cm.png"
-    figure.savefig(output)
-    print(f"wrote {output.relative_to(runs.ROOT)}")
+    runs.save(figure, "Preamp and Schmitt decision delay, 20 mV overdrive step",
+              runs.caption("delay"), "delay_vs_cm.png")
 
 
 if __name__ == "__main__":

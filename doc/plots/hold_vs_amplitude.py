@@ -21,18 +21,11 @@ def main():
             axis.plot(np.array(block["amplitudes"]) * 1e3, np.array(block["holds"]) * 1e3, "o",
                       color=color, markersize=3)
     for axis, (_, label) in zip(axes, RANGES):
-        axis.set_title(label, fontsize=9)
-        axis.set_xlabel("carrier peak at rf_in (mV)", fontsize=8)
-        axis.set_ylabel("hold (mV)", fontsize=8)
-        axis.tick_params(labelsize=7)
+        runs.style(axis, label, "carrier peak at rf_in (mV)", "hold (mV)")
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7, loc="upper left")
-    figure.suptitle("Detector hold against carrier amplitude (points: transistors, lines: model fit)", fontsize=9)
-    figure.text(0.5, 0.01, runs.caption("model"), ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    output = runs.ROOT / "doc" / "hold_vs_amplitude.png"
-    figure.savefig(output)
-    print(f"wrote {output.relative_to(runs.ROOT)}")
+    runs.save(figure, "Detector hold against carrier amplitude (points: transistors, lines: model fit)",
+              runs.caption("model"), "hold_vs_amplitude.png")
 
 
 if __name__ == "__main__":

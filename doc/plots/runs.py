@@ -45,3 +45,19 @@ def preamp_netlist(bench):
 
 def caption(bench):
     return f"signoff sim {bench}, {preamp_netlist(bench)}, {', '.join(CORNERS)}"
+
+
+def style(axis, title, xlabel, ylabel):
+    axis.set_title(title, fontsize=9)
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.tick_params(labelsize=7)
+
+
+def save(figure, title, caption, name):
+    figure.suptitle(title, fontsize=10)
+    figure.text(0.5, 0.01, caption, ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    output = ROOT / "doc" / name
+    figure.savefig(output)
+    print(f"wrote {output.relative_to(ROOT)}")
