@@ -38,11 +38,15 @@ def main():
         chips = chip_sequence(sent, lead=1, tail=1)
         points = envelope_pwl(chips, half, EDGE)
 
+        # Two quiet chips past the tail, so that a late dout still has every
+        # chip centre inside the run.
+        stop = (chips.size + 2) * half
+
         # white noise over the model's bandwidth, one sample each half period
         interval = 0.5 / block["bandwidth"]
         for amplitude_mv in AMPLITUDES_MV:
             time, dout = run_chain(site["folder"], f"ber_{name}_{amplitude_mv}mv", cards, points, level,
-                                   site["vdd"], amplitude_mv * 1e-3, chips.size * half, min(interval, half / 50),
+                                   site["vdd"], amplitude_mv * 1e-3, stop, min(interval, half / 50),
                                    noise=(block["noise"], interval), seed=SEED + amplitude_mv)
             count = count_bit_errors(time, dout, sent, half, site["vdd"] / 2, skip=SETTLING_BITS)
             rate_name = "10k" if name == "slow" else "100k"
