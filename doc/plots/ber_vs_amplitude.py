@@ -3,6 +3,8 @@ import sys
 
 import runs
 
+TICKS_MV = [20, 30, 50, 100, 200, 500]
+
 HEADER = """Bit-error record
 ================
 
@@ -52,6 +54,8 @@ def main():
             axis.semilogy([p[0] for p in points if p[2]], [p[1] for p in points if p[2]], "v",
                           color=runs.COLORS.get(corner, "k"), markersize=4)
         axis.set_xscale("log")
+        axis.set_xticks(TICKS_MV, [str(tick) for tick in TICKS_MV], minor=False)
+        axis.set_xticks([], minor=True)
         runs.style(axis, label, "carrier peak at rf_in (mV)", "bit-error rate")
         axis.grid(alpha=0.3, which="both")
     axes[0].legend(fontsize=7, loc="upper right")
