@@ -104,12 +104,105 @@ item stands open (frame_pwd).
 Characteristics
 ---------------
 
-FIGURES_TABLE
+Figures marked CI come from the clean-clone run of commit 03c432a. Where
+a figure has three values they are tt_27c_1v20, ss_0c_1v08 and
+ff_70c_1v32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Parameter
+     - 10 kb/s (fast low)
+     - 100 kb/s (fast high)
+     - Source
+   * - Bit rate, Manchester
+     - 10 kb/s, 50 us half-bit
+     - 100 kb/s, 5 us half-bit
+     -
+   * - Sensitivity, no half-bit lost on the pattern segment at every corner
+     - 100 mV peak
+     - 100 mV peak
+     - CI, chain benches, extracted core
+   * - 50 mV peak, half-bits lost
+     - 0, 0, 3
+     - 0, 0, 4
+     - CI, stretch rows, extracted core
+   * - Least peak with no bit lost in 2000
+     - 40, 35, 70 mV
+     - 40, 35, 70 mV
+     - make ber, model
+   * - Supply current in quiet, 1.2 V, 27 C, reference excluded
+     - 0.223 uA
+     - 1.82 uA
+     - CI, idle bench, extracted core
+   * - Decision delay of preamp and Schmitt, 20 mV step, mean of rise and fall
+     - 4.31, 3.51, 5.40 us
+     - 1.01, 0.887, 1.16 us
+     - CI, delay bench, extracted core
+   * - Spread of that delay from 0.1 V to VDD - 0.1 V common mode
+     - 0.52, 0.68, 0.80 us
+     - 0.092, **0.101**, 0.082 us
+     - CI, delay bench, extracted core
+   * - Rise minus fall decision delay
+     - 1.00, 1.18, 1.34 us
+     - 0.007, 0.049, 0.028 us
+     - CI, delay bench, extracted core
+   * - Decision delay of the whole chain, envelope edge to dout, 100 mV, tt
+     - 4.33 us (model 4.36 us)
+     - 1.43 us (model 1.34 us)
+     - CI, model bench, extracted core and model
+   * - Pulse-width distortion, worst of 100 mV and 0.5 V
+     - 4.52, 8.43, 2.77% of a half-bit
+     - 6.06, 7.25, 7.38% of a half-bit
+     - CI, chain benches, extracted core
+   * - Preamp offset, mean ± 3 sigma, 30 samples, worst common mode, tt
+     - -5.84 to 7.43 mV
+     - -4.02 to 4.56 mV
+     - CI, offset bench, extracted core
+   * - Input-stage gm deviation from 0.1 V to VDD - 0.1 V
+     - 7.76, 8.91, 11.7%
+     - 5.99, 11.0, 8.51%
+     - CI, gm bench, extracted core
+   * - Input-stage gm at the common mode of the 100 mV runs (about 38 mV), tt
+     - 591 nS
+     - 4.30 uS
+     - CI, model bench fit, extracted core
+   * - Preamp input noise over the model's bandwidth (estimate from .noise)
+     - 1.07, 1.11, 1.17 mV rms
+     - 0.84, 0.79, 0.89 mV rms
+     - CI, model bench, extracted core
+
+The plan aimed at a decision delay of 2 us and 0.2 us. The core reaches
+about twice that at 10 kb/s and five times at 100 kb/s, and the pulse-width
+rows hold with it. The 100 kb/s spread at ss_0c_1v08 misses its 0.1 us bound
+by 0.7 ns and stands open.
 
 Sleep current
 -------------
 
-SLEEP_TABLE
+Supply current with no carrier, reference excluded, from the idle bench of
+the CI run (extracted core). The idle bench starts each range at its quiet
+operating point and averages the supply current from 100 us to 200 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 kb/s
+     - 100 kb/s
+   * - tt_27c_1v20
+     - 0.223 uA
+     - 1.82 uA
+   * - ss_0c_1v08
+     - 0.227 uA
+     - 1.76 uA
+   * - ff_70c_1v32
+     - 0.268 uA
+     - 2.22 uA
+
+At 1.2 V the 10 kb/s range draws 0.27 uW, the 100 kb/s range 2.2 uW, and
+the 50 nA reference adds 60 nW.
 
 Area
 ----

@@ -1136,6 +1136,15 @@ OpenVAF names
    parameter cannot be set on an instance in ngspice, so the coil's
    amplitude is declared as an instance parameter.
 
+Bit-error record
+   make ber ran the model at the three corners over 2000 random bits a
+   range (doc/ber_record.rst). The errors come in over a few mV, since the
+   estimated input noise, 0.8 to 1.2 mV rms over the model's bandwidth, is
+   small against the doubler's offset at small carriers. No bit was lost from
+   40 mV up at tt_27c_1v20, from 35 mV up at ss_0c_1v08, and from 70 mV up
+   at ff_70c_1v32, where 50 mV lost 49 bits at 10 kb/s and 2 at 100 kb/s.
+   The ff transistor runs at 50 mV lose half-bits as well (stretch_50mv).
+
 Wake frame
 ----------
 

@@ -34,8 +34,9 @@ that core extracted.
 
 ## Results
 
-All figures come from the sign-off run that `.ci/run` made of this tree
-(`signoff run` on both configurations, copied from their `spec/values.csv`).
+All figures come from the sign-off run that `.ci/run` made of commit
+03c432a on a clean clone (`signoff run` on both configurations, copied
+from their `spec/values.csv` and the run logs of its benches).
 Every bench of `signoff/uluwa.toml` simulates the drawn preamp core
 extracted (capacitance only, parallel fingers merged) with the other blocks
 as schematics. The sign-off table marks those rows "schematic", because the
@@ -72,7 +73,7 @@ Locked rows of the specification, whole chain with the core extracted:
 | offset_high_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.73 to 4.56 |  |  |
 | gm_flat_10k (chain configuration) | ≤ 15 | % | 7.76 | 8.91 | 11.7 |
 | gm_flat_100k (chain configuration) | ≤ 15 | % | 5.99 | 11.0 | 8.51 |
-| model_delay | ≤ 15 | % | not measured, the model is not built |  |  |
+| model_delay (model against transistors) | ≤ 15 | % | 6.88 |  |  |
 
 Locked rows of the drawn core, in its own configuration:
 
@@ -87,7 +88,7 @@ script finds 3.66 um of margin on the LU.b tie distance and 0.86 um on the
 wide-metal spacing.
 
 The project's own rows, for the review's findings (see
-`doc/design_review.rst`):
+`doc/design_review.rst`), the decision delay and the model:
 
 | Row | Limit | Unit | tt_27c_1v20 | ss_0c_1v08 | ff_70c_1v32 |
 |---|---|---|---|---|---|
@@ -125,6 +126,10 @@ The project's own rows, for the review's findings (see
 | range_quiet_start_pwd | ≤ 10 | % of a half-bit | 8.42 | **11.8** | 6.24 |
 | range_return_errors | ≤ 0 |  | 0 | 0 | 0 |
 | schmitt_hysteresis (1.08 V, 1.32 V) | ≥ 100, ≤ 200 | mV | 149, 162 | 184, 192 | 114, 129 |
+| delay_spread_10k | ≤ 1 | us | 0.521 | 0.676 | 0.798 |
+| delay_spread_100k | ≤ 0.1 | us | 0.0920 | **0.1007** | 0.0821 |
+| model_hold_100mv_10k (model) | ≥ 50 | mV | 83.2 | 88.3 | 72.7 |
+| model_hold_100mv_100k (model) | ≥ 50 | mV | 81.4 | 87.1 | 73.3 |
 | layout_tie_margin (core) | ≥ 0 | um | 3.66 |  |  |
 | layout_wide_space_margin (core) | ≥ 0 | um | 0.86 |  |  |
 
@@ -212,14 +217,16 @@ packages first and then calls `make test`.
 
 ## Run time
 
-The last `.ci/run` on a clean clone (commit aca7419, 8 cores, an empty
-HOME) took 21.6 minutes of wall time and 158 CPU minutes (9,399 s user and
-73 s system), within the aims of 30 minutes and about 200 CPU minutes. By
-its CPU time, a 2-core machine would need about 80 minutes. The runs of
-29757b0 and 34e3d41 before it, 21.7 and 20.9 minutes, gave the same
-figures. Every ngspice run has one thread. The longest single runs are the
-10 kb/s chain runs (6 to 7 minutes each), range_quiet_start (6.5 minutes a
-corner) and the 10 kb/s detector bench (5.5 minutes a corner).
+The last `.ci/run` on a clean clone (commit 03c432a, 8 cores, an empty
+HOME) took 27.3 minutes of wall time and 153 CPU minutes (9,117 s user and
+81 s system), within the aims of 30 minutes and about 200 CPU minutes. By
+its CPU time, a 2-core machine would need about 80 minutes. Every ngspice
+run has one thread. The longest single runs are the model bench at the
+typical corner (about 8.5 minutes, most of it the two 100 mV chain runs of
+the comparison), the 10 kb/s chain runs (6 to 7 minutes each),
+range_quiet_start (6.5 minutes a corner) and the 10 kb/s detector bench
+(5.5 minutes a corner). The detector fault reruns the model bench at the
+three corners.
 
 ## Layout of the repository
 
