@@ -1,15 +1,11 @@
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from uluwa.measure import (
-    MeasureError, decision_delay, expected_edges, find_crossings, match_edges, read_wrdata,
-    run_file_and_supply, sample_chips, window_from,
-)
+from uluwa.measure import MeasureError, read_chips, read_wrdata, run_file_and_supply, window_from
 from uluwa.pattern import MANCHESTER, chip_sequence, hex_to_bits
 
 
@@ -78,14 +74,7 @@ def count_bit_errors(time, value, sent, half_bit, threshold, lead=1, tail=1, ski
     if not 0 <= skip < len(sent):
         raise MeasureError(f"skipping {skip} of {len(sent)} bits leaves none to count")
     chips = chip_sequence(sent, lead, tail)
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-
-    expected_times, expected_directions = expected_edges(chips, half_bit)
-    edge_times, edge_directions = find_crossings(time, value, threshold)
-    matched, _ = match_edges(expected_times, expected_directions, edge_times, edge_directions, half_bit)
-    delay = decision_delay(expected_times, matched)
-    levels = sample_chips(time, value, threshold, half_bit, chips.size, 0.0 if math.isnan(delay) else delay)
+    _, _, _, delay, levels = read_chips(time, value, chips, half_bit, threshold)
 
     # counted bits only
     first, last = lead + 2 * skip, lead + 2 * len(sent)

@@ -163,18 +163,23 @@ class Measurement:
     extra_edges: int
 
 
-def measure_dout(time, value, chips, half_bit, threshold):
+def read_chips(time, value, chips, half_bit, threshold):
+    """Expected edge times, matched edges, used detected edges, the median delay and
+    the level of each chip sampled at its centre after that delay."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    chips = np.asarray(chips, dtype=int)
-
     expected_times, expected_directions = expected_edges(chips, half_bit)
     edge_times, edge_directions = find_crossings(time, value, threshold)
     matched, used = match_edges(expected_times, expected_directions, edge_times, edge_directions, half_bit)
     delay = decision_delay(expected_times, matched)
-
     shift = 0.0 if math.isnan(delay) else delay
-    levels = sample_chips(time, value, threshold, half_bit, chips.size, shift)
+    levels = sample_chips(time, value, threshold, half_bit, len(chips), shift)
+    return expected_times, matched, used, delay, levels
+
+
+def measure_dout(time, value, chips, half_bit, threshold):
+    chips = np.asarray(chips, dtype=int)
+    expected_times, matched, used, delay, levels = read_chips(time, value, chips, half_bit, threshold)
 
     _, _, deviation = pulse_deviations(expected_times, matched, half_bit)
     index, pwd = worst_pulse(deviation)
