@@ -2,8 +2,6 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from characterise import RANGES, RATES, ROOT, CharacteriseError, corner, hold_curve, read_columns, run_deck
@@ -18,7 +16,8 @@ AMPLITUDE = 0.0975
 EDGE = 100e-9
 
 # Manchester zeros ahead of the model's segment. The model starts from quiet,
-# and 30 bits settle its averager to well within 1% at every corner.
+# and 30 bits, five time constants at ss_0c_1v08, settle its averager to
+# within 1%.
 SETTLING_BITS = 30
 
 # The transistor runs of the comparison, with the start of their segment

@@ -13,7 +13,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 CARRIER = 13.56e6
 TANK_TAU = 2 * 20 / (2 * math.pi * CARRIER)
 
-# Ideal steps of the slicer fit, about the quiet common mode
+# Ideal steps of the slicer fit, about the common mode of the 100 mV runs
 STEP_OVERDRIVE = 20e-3
 LARGE_OVERDRIVE = 60e-3
 STEP_EDGE = 100e-9

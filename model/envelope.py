@@ -1,9 +1,6 @@
-import math
-from pathlib import Path
-
 import numpy as np
 
-from characterise import ROOT, STEP_EDGE, STEP_OVERDRIVE, CharacteriseError, read_columns, run_deck
+from characterise import STEP_EDGE, STEP_OVERDRIVE, CharacteriseError, read_columns, run_deck
 
 # MODEL CARDS
 

@@ -7,8 +7,8 @@ from characterise import (
 )
 from envelope import fit_output_capacitance, model_cards
 
-# Lowest noise frequency, in bit rates. Slower wander is far below the
-# averager's corner and is taken up by it.
+# Lowest noise frequency, in bit rates. Wander slower than a hundred bits
+# acts on a decision as a slow offset, which the offset rows bound.
 NOISE_LOW = 0.01
 
 
