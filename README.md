@@ -34,16 +34,18 @@ that core extracted.
 
 ## Results
 
-All figures come from the sign-off run that `.ci/run` made of commit
-03c432a on a clean clone (`signoff run` on both configurations, copied
-from their `spec/values.csv` and the run logs of its benches).
+All figures come from the sign-off runs that `.ci/run` made of commits
+03c432a and 5dc07e9 on clean clones, which gave the same figures
+(`signoff run` on both configurations, copied from their `spec/values.csv`
+and the run logs of their benches). The frame and bit-error records come
+from `make pattern` and `make ber`, as the sections below say.
 Every bench of `signoff/uluwa.toml` simulates the drawn preamp core
 extracted (capacitance only, parallel fingers merged) with the other blocks
 as schematics. The sign-off table marks those rows "schematic", because the
 other blocks are. The gm rows of `signoff/uluwa_preamp.toml` simulate the
 core extracted finger by finger. Offsets are the mean minus and plus three
 sigma of 30 fixed-seed mismatch samples at the typical corner. The verdict
-of the run is SIGNOFF OPEN, and every row that it misses stands in
+of the uluwa run is SIGNOFF OPEN, and every row that it misses stands in
 `signoff/pending` with its figure.
 
 Locked rows of the specification, whole chain with the core extracted:
@@ -217,10 +219,12 @@ packages first and then calls `make test`.
 
 ## Run time
 
-The last `.ci/run` on a clean clone (commit 03c432a, 8 cores, an empty
-HOME) took 27.3 minutes of wall time and 153 CPU minutes (9,117 s user and
-81 s system), within the aims of 30 minutes and about 200 CPU minutes. By
-its CPU time, a 2-core machine would need about 80 minutes. Every ngspice
+The last `.ci/run` on a clean clone (commit 5dc07e9, 8 cores, an empty
+HOME) took 25.2 minutes of wall time and 141 CPU minutes (8,400 s user and
+72 s system), within the aims of 30 minutes and about 200 CPU minutes. By
+its CPU time, a 2-core machine would need about 75 minutes. The run of
+03c432a before it took 27.3 minutes and 153 CPU minutes, and both gave the
+same `values.csv` in both configurations. Every ngspice
 run has one thread. The longest single runs are the model bench at the
 typical corner (about 8.5 minutes, most of it the two 100 mV chain runs of
 the comparison), the 10 kb/s chain runs (6 to 7 minutes each),
