@@ -6,45 +6,26 @@ from characterise import STEP_EDGE, STEP_OVERDRIVE, CharacteriseError, read_colu
 
 def model_cards(parameters, vdd):
     """The .model lines of every block, from the fitted parameters of both ranges."""
-    slow, fast = parameters["slow"], parameters["fast"]
-    schmitt = parameters["schmitt"]
-
     def card(name, kind, values):
         text = " ".join(f"{key}={value:.9g}" for key, value in values.items())
         return f".model {name} {kind} {text}"
 
+    def ranges(**names):
+        """Model parameter NAME_slow and NAME_fast from the fitted figure of each range."""
+        return {f"{name}_{span}": parameters[span][figure]
+                for name, figure in names.items() for span in ("slow", "fast")}
+
+    schmitt = parameters["schmitt"]
     return "\n".join([
-        card("coil_model", "coil_envelope", {"amplitude": 0.1, "tau": slow["tank_tau"]}),
-        card("detector_model", "uluwa_detector_envelope", {
-            "vdd": vdd,
-            "hold_quiet_slow": slow["hold_quiet"], "hold_quiet_fast": fast["hold_quiet"],
-            "gain_slow": slow["gain"], "gain_fast": fast["gain"],
-            "knee_slow": slow["knee"], "knee_fast": fast["knee"],
-            "tau_rise_slow": slow["tau_rise"], "tau_rise_fast": fast["tau_rise"],
-            "slope_slow": slow["slope"], "slope_fast": fast["slope"],
-            "floor_slow": slow["floor_width"], "floor_fast": fast["floor_width"],
-            "tau_string_slow": slow["tau_string"], "tau_string_fast": fast["tau_string"],
-        }),
-        card("averager_model", "uluwa_averager_envelope", {
-            "vdd": vdd,
-            "tau_filter_slow": slow["tau_filter"], "tau_filter_fast": fast["tau_filter"],
-            "divide_slow": slow["divide"], "divide_fast": fast["divide"],
-            "lift_slow": slow["lift"], "lift_fast": fast["lift"],
-            "tau_slow": slow["tau_average"], "tau_fast": fast["tau_average"],
-        }),
-        card("preamp_model", "uluwa_preamp_envelope", {
-            "vdd": vdd,
-            "gm_slow": slow["gm"], "gm_fast": fast["gm"],
-            "source_slow": slow["source"], "source_fast": fast["source"],
-            "sink_slow": slow["sink"], "sink_fast": fast["sink"],
-            "offset_slow": slow["offset"], "offset_fast": fast["offset"],
-            "gain_slow": slow["gain_dc"], "gain_fast": fast["gain_dc"],
-            "out_low_slow": slow["out_low"], "out_low_fast": fast["out_low"],
-            "out_high_slow": slow["out_high"], "out_high_fast": fast["out_high"],
-            "c_rise_slow": slow["c_rise"], "c_rise_fast": fast["c_rise"],
-            "c_fall_slow": slow["c_fall"], "c_fall_fast": fast["c_fall"],
-            "tau_delay_slow": slow["tau_delay"], "tau_delay_fast": fast["tau_delay"],
-        }),
+        card("coil_model", "coil_envelope", {"amplitude": 0.1, "tau": parameters["slow"]["tank_tau"]}),
+        card("detector_model", "uluwa_detector_envelope", {"vdd": vdd, **ranges(
+            hold_quiet="hold_quiet", gain="gain", knee="knee", tau_rise="tau_rise", slope="slope",
+            floor="floor_width", tau_string="tau_string")}),
+        card("averager_model", "uluwa_averager_envelope", {"vdd": vdd, **ranges(
+            tau_filter="tau_filter", divide="divide", lift="lift", tau="tau_average")}),
+        card("preamp_model", "uluwa_preamp_envelope", {"vdd": vdd, **ranges(
+            gm="gm", source="source", sink="sink", offset="offset", gain="gain_dc", out_low="out_low",
+            out_high="out_high", c_rise="c_rise", c_fall="c_fall", tau_delay="tau_delay")}),
         card("schmitt_model", "uluwa_schmitt_envelope", {
             "vdd": vdd, "centre": schmitt["centre"], "hysteresis": schmitt["hysteresis"],
         }),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from uluwa.measure import MeasureError, read_chips, read_wrdata, run_file_and_supply, window_from
+from uluwa.measure import MeasureError, read_chips, read_run_dout
 from uluwa.pattern import MANCHESTER, chip_sequence, hex_to_bits
 
 
@@ -155,9 +155,7 @@ def main(argv=None):
     sent = "0" * args.preamble + pattern
 
     try:
-        path, vdd = run_file_and_supply(args.file, args.vdd)
-        time, value = read_wrdata(path)
-        time, value = window_from(time, value, args.start)
+        path, vdd, time, value = read_run_dout(args.file, args.vdd, args.start)
     except MeasureError as error:
         return fail(str(error))
     try:

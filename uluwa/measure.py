@@ -233,6 +233,13 @@ def run_file_and_supply(path, vdd):
     return path, vdd
 
 
+def read_run_dout(path, vdd, start):
+    """The run's file and supply, and dout from start on with time counted from start."""
+    path, vdd = run_file_and_supply(path, vdd)
+    time, value = read_wrdata(path)
+    return (path, vdd) + window_from(time, value, start)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m uluwa.measure",
@@ -255,9 +262,7 @@ def main(argv=None):
     if args.prefix and not args.prefix.replace("_", "").isalnum():
         return fail(f"prefix {args.prefix!r} is not a plain name")
     try:
-        path, vdd = run_file_and_supply(args.file, args.vdd)
-        time, value = read_wrdata(path)
-        time, value = window_from(time, value, args.start)
+        path, vdd, time, value = read_run_dout(args.file, args.vdd, args.start)
     except MeasureError as error:
         return fail(str(error))
     try:
