@@ -104,8 +104,8 @@ item stands open (frame_pwd).
 Characteristics
 ---------------
 
-Figures marked CI come from the clean-clone runs of commits 03c432a and
-5dc07e9, which gave the same figures. Where
+Figures marked CI come from the clean-clone runs of commits 03c432a,
+5dc07e9 and f6555d1, which gave the same figures. Where
 a figure has three values they are tt_27c_1v20, ss_0c_1v08 and
 ff_70c_1v32.
 

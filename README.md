@@ -35,7 +35,7 @@ that core extracted.
 ## Results
 
 All figures come from the sign-off runs that `.ci/run` made of commits
-03c432a and 5dc07e9 on clean clones, which gave the same figures
+03c432a, 5dc07e9 and f6555d1 on clean clones, which gave the same figures
 (`signoff run` on both configurations, copied from their `spec/values.csv`
 and the run logs of their benches). The frame and bit-error records come
 from `make pattern` and `make ber`, as the sections below say.
@@ -219,12 +219,12 @@ packages first and then calls `make test`.
 
 ## Run time
 
-The last `.ci/run` on a clean clone (commit 5dc07e9, 8 cores, an empty
-HOME) took 25.2 minutes of wall time and 141 CPU minutes (8,400 s user and
-72 s system), within the aims of 30 minutes and about 200 CPU minutes. By
-its CPU time, a 2-core machine would need about 75 minutes. The run of
-03c432a before it took 27.3 minutes and 153 CPU minutes, and both gave the
-same `values.csv` in both configurations. Every ngspice
+The last `.ci/run` on a clean clone (commit f6555d1, 8 cores, an empty
+HOME) took 28.1 minutes of wall time and 155 CPU minutes (9,203 s user and
+86 s system), within the aims of 30 minutes and about 200 CPU minutes. By
+its CPU time, a 2-core machine would need about 80 minutes. The runs of
+03c432a and 5dc07e9 before it took 27.3 and 25.2 minutes (153 and 141 CPU
+minutes), and all three gave the same `values.csv` in both configurations. Every ngspice
 run has one thread. The longest single runs are the model bench at the
 typical corner (about 8.5 minutes, most of it the two 100 mV chain runs of
 the comparison), the 10 kb/s chain runs (6 to 7 minutes each),
