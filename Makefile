@@ -22,7 +22,7 @@ chain: install layout model
 # folder of a bench, so corners of one bench can neither run side by side
 # nor keep their results one after the other.
 RECORDS := signoff/records/uluwa_records.toml
-FRAMES := frame_10k_100mv frame_100k_100mv
+FRAMES := frame_10k_100mv frame_100k_100mv frame_10k_500mv frame_100k_500mv
 FRAME_CORNERS := tt_27c_1v20 ss_0c_1v08 ff_70c_1v32
 FRAME_RUNS := $(foreach bench,$(FRAMES),$(FRAME_CORNERS:%=frame-$(bench).%))
 

@@ -1,7 +1,8 @@
 schmitt trip points
 vdd vdd 0 {vdd}
 vin in 0 0
-xdut vdd 0 in out uluwa_schmitt
+* fast and nbias at vss keep the range hold-off released
+xdut vdd 0 in out 0 0 uluwa_schmitt
 .csparam supply={vdd}
 .control
 set num_threads=1

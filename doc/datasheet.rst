@@ -208,9 +208,9 @@ the 50 nA reference adds 60 nW.
 Area
 ----
 
-- Drawn preamp core: 220.0 um by 252.3 um, 55,510 um2 (the GDS of
+- Drawn preamp core: 244.1 um by 274.8 um, 67,068 um2 (the GDS of
   ``make layout``), against the plan's 0.01 mm2.
-- Whole macro, an estimate from device areas rather than a layout: 0.094
+- Whole macro, an estimate from device areas rather than a layout: 0.105
   mm2. The other blocks' devices take 19,120 um2 (gate with source and drain
   strips, cmim plates, rhigh bodies), doubled for spacing and wiring, plus
   the drawn core (``python3 doc/plots/macro_area.py``). Most of it is the

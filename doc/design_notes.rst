@@ -55,15 +55,189 @@ dout still pulses when fast is raised
    sinks take the 10 kb/s current while the pairs and the folding device
    deliver the 100 kb/s current, and out rises to the rail.
 
-   We tried ramping the range lines, one attempt so far. Two current-starved
-   inverters (5 nA a side) drove fast_b and a ramped copy of fast into the
-   blocks, each with a capacitor to vss. With 200 fF a stage the pulse
-   stayed. With 400 fF a stage, a ramp of about 100 us, dout stayed low on
-   both toggles at tt and ff, the ff power-up held dout low in both
-   ranges, and range_change at tt lost no half-bit (quiet_start_pwd 8.6%).
-   At ss_0c_1v08 the idle run stopped with timestep too small on iref when
-   the second stage switched, with or without a cascode over its sink. The
-   change is not in the design, and quiet_dout_toggle_raised stays open.
+   - Attempt 1, ramped range lines. Two current-starved inverters (5 nA a
+     side) drove fast_b and a ramped copy of fast into the blocks, each with
+     a capacitor to vss. With 200 fF a stage the pulse stayed. With 400 fF
+     a stage, a ramp of about 100 us, dout stayed low on both toggles at tt
+     and ff, the ff power-up held dout low in both ranges, and range_change
+     at tt lost no half-bit (quiet_start_pwd 8.6%). At ss_0c_1v08 the idle
+     run stopped with timestep too small on iref when the second stage
+     switched, with or without a cascode over its sink. The change is not
+     in the design.
+
+   With the drawn core extracted (tt_27c_1v20) the edge also reaches the
+   inputs. Within 0.1 us sig rises by 36 mV, hold by 18 mV and thr by
+   22 mV, and dout is high from 200.11 us to 201.35 us. In a scratch copy of
+   the idle bench on the schematic, preamp included, every switch gate got
+   its own ideal copy of fast or fast_b with the pin's 0.1 us edge, and we
+   held one group at its old level at a time. A step is the largest change
+   within 10 us of the edge.
+
+   .. list-table:: Paths held at their old level, fast raised at 200 us, schematic, tt_27c_1v20
+      :header-rows: 1
+
+      * - Held
+        - sig step (mV)
+        - hold step (mV)
+        - thr step (mV)
+        - dout high (us)
+      * - nothing, netlist as drawn
+        - +25.6
+        - +18.8
+        - +21.7
+        - 0.84
+      * - nothing, separate copies of fast
+        - +25.0
+        - +18.5
+        - +19.6
+        - 0.87
+      * - detector bleed switch
+        - +21.9
+        - +16.4
+        - +19.0
+        - 0.86
+      * - detector replica switches of M1 and M2
+        - +24.5
+        - +18.7
+        - +18.8
+        - 0.90
+      * - preamp NMOS tail switches
+        - +19.8
+        - +13.6
+        - +19.1
+        - 0.89
+      * - preamp PMOS tail switches
+        - +7.4
+        - +8.5
+        - -5.5
+        - 3.66
+      * - preamp top-source switches
+        - +27.6
+        - +20.3
+        - +56.6
+        - 1.95
+      * - preamp fold-line switch
+        - +24.0
+        - +17.8
+        - +19.8
+        - 0.99
+      * - every preamp switch
+        - +2.7
+        - +2.8
+        - +0.2
+        - 0
+      * - averager range switch
+        - +22.1
+        - +17.1
+        - +2.1
+        - 1.28
+      * - averager park switch, or fast bleed switch
+        - +25.0
+        - +18.5
+        - +19.6
+        - 0.87
+      * - every detector and averager switch
+        - +18.3
+        - +14.3
+        - +1.9
+        - 1.38
+      * - none, sig, hold and thr on 1 uF
+        - 0
+        - 0
+        - 0
+        - 1.11
+      * - none, thr on 1 uF
+        - +22.1
+        - +17.0
+        - 0
+        - 1.38
+      * - none, sig and hold on 1 uF
+        - 0
+        - 0
+        - +18.8
+        - 0.74
+
+   Holding every preamp switch removed both the step and the pulse. The
+   PMOS tail sections carry most of the step. tail_p1 and tail_p2 rise from
+   0.40 V to 0.50 V and couple through the gates of the PMOS pairs into both
+   inputs, and thr takes the larger share once the range switch has cut it
+   from park. The detector's bleed and replica switches add 3 to 4 mV to
+   sig and about 2 mV to hold. Holding one preamp group leaves the summer
+   out of balance at the new bias, so those rows show the coupling, not a
+   cure. With sig, hold and thr each on 1 uF, dout still stayed high for
+   1.11 us. The input step
+   only stretches or shortens a pulse whose cause is the summer mirror, so
+   keeping the edge off the inputs cannot clear the row alone. Ideal linear
+   ramps of equal length on every switch gate gave dout high for 1.23 us
+   at 1 us, 2.33 us at 10 us and 4.69 us at 30 us, and only a 100 us ramp
+   kept it low. While the mirror node charges, out sees the charging
+   current as an imbalance, and a ramp helps only once that current stays
+   below what the quiet lift unbalances.
+
+   - Attempt 2, a dout hold-off. In the Schmitt trigger ready is the NAND
+     of fast and a timer node, settle. While ready is low, a PMOS holds mid
+     high and a series NMOS cuts the input stack from mid. One 5 nA bias
+     unit discharges the cmim on settle. Clearing fast pulls out low, so
+     ready rises at once and that edge is not held off. The Schmitt gained
+     the pins fast and nbias. With 42 fF and NMOS of 0.3 um by 0.5 um to
+     1 um, dout stayed low on both toggles at the three corners, but the
+     10 kb/s sleep current at ff rose by 5.5 nA (0.2739 uA against
+     0.2684 uA).
+   - Attempt 3, minimum NMOS in the timer and the ready gate. They added
+     0.5 nA at ff, but the hold-off at ss fell to 3.7 us, so the capacitor
+     went to 54 fF. ready now stays low for 5.3 us, 6.6 us and 8.2 us at
+     ss_0c_1v08, tt_27c_1v20 and ff_70c_1v32, and out is last high at
+     201.17 us, 201.28 us and 201.52 us (extracted core, scratch deck).
+
+   The idle bench gives these figures with attempt 3
+   (``signoff sim signoff/uluwa.toml idle --corner NAME``).
+
+   .. list-table:: Idle bench before and after attempt 3, extracted core
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss before
+        - ss after
+        - ff before
+        - ff after
+      * - dout_fast_raised_mv
+        - 1200
+        - 0.006
+        - 1080
+        - 0.008
+        - 1320
+        - 0.005
+      * - dout_fast_cleared_mv
+        - 0.0002
+        - 0.0002
+        - 0.00005
+        - 0.00005
+        - 0.004
+        - 0.005
+      * - idd_10k_ua
+        - 0.2235
+        - 0.2234
+        - 0.2273
+        - 0.2273
+        - 0.2684
+        - 0.2690
+      * - idd_100k_ua
+        - 1.821
+        - 1.820
+        - 1.759
+        - 1.759
+        - 2.217
+        - 2.215
+
+   dout_fast_raised_mv also held at the seven crossings (below 0.011 mV).
+   At tt, rx100k_100mv lost no half-bit with pwd_pct 2.50% (2.46% before),
+   range_quiet_start lost none with 8.42% as before, and range_return lost
+   none. The series NMOS raises the Schmitt hysteresis by 1 mV to 2 mV, to
+   194 mV at ss_0c_1v08 and 1.32 V (192 mV before), and delay_spread_100k
+   at ss_0c_1v08 moves from 0.10069 us to 0.10077 us. The inputs still
+   step when fast is raised, and the envelope model holds no hold-off.
 
 Power-up with the averager empty
    All nodes start at 0 V and the supply ramps in 10 us (idle bench). hold
@@ -268,6 +442,30 @@ Stealing pairs tunnelled into thr
    the gm sweep. Quiet lift returned to 11 mV, and the worst gm deviation
    over the corners went from 11.5% to 10.5%.
 
+Stealing pair tunnelled into thr at the fast corner
+   The whole 100 kb/s wake frame at 100 mV read 10.4% pulse-width
+   distortion at ff_70c_1v32 (make pattern), with every high pulse short.
+   The threshold took too large a share of the small swing there. hold at
+   100 mV is 58 mV at ff against 79 mV at tt, and the quiet lift grew to
+   10.3 and 11.5 mV. An operating point with the preamp's inputs buffered
+   showed where the growth came from. The lift of the averager alone is
+   6.1, 6.6 and 5.5 mV at tt, ss and ff (10 kb/s). The rest is current
+   that the preamp pushes into thr, 0.06, 0.01 and 0.28 nA at 10 kb/s, and
+   0.26 nA of the 0.36 nA at ff and 100 kb/s comes from MP6 alone. While
+   MP5-6 empty the MN3-4 tail, IP3's surplus has nowhere to go, so tail_n2
+   and tail_p3 rise to the supply and MP6 keeps the full supply across its
+   oxide.
+
+   Two catch devices, PMOS from tail_n2 to vss with their gates on inp and
+   inn, now take the surplus once tail_n2 climbs a V_SG above the inputs.
+   tail_p3 stays near 0.45 V, and the current into thr at ff fell to 0.03
+   and 0.11 nA. The averager's lift branch went from 1/32 to 1/26 of the
+   reference, since the old ratio met 7 mV at ss only with the leakage
+   added. In a trial on the old extracted core, with the two devices
+   written into its netlist, rx100k_100mv at ff_70c_1v32
+   went from 7.38% to 3.95% and detector_steady_margin_100k from 5.8 to
+   8.3 mV.
+
 NMOS pairs lost their drain voltage at the top
    With the folding cascodes on pcasc the folding nodes sat near VDD - 0.31 V,
    and gm fell 30% at a common mode of 1.1 V (tt, 10 kb/s). The folding
@@ -460,6 +658,190 @@ Extracted chain missed pulse width at ss
    1.5%, 2.5% and 7.4%, pwd_500mv_100k 7.2%, 6.1% and 5.4% (ss, tt, ff),
    and pwd_500mv_10k 8.4% at ss. The sign-off run gives the figures of
    every corner (README).
+
+Drawn core symmetry
+-------------------
+
+In the Magic extraction of the first drawn core every matched group was
+common-centroid, but the wiring and the dummies had five faults, L1 to L5
+below. We mended them in layout/preamp.py as follows.
+
+- Summer sides (L1). Both top-source tiers put the left nets nearer the
+  units, so top_right_mid_sw carried 84.1 fF against 62.9 fF. About half
+  the channels that hold a matched pair now rank it the other way round
+  (above the second top-source tier, the NMOS pairs and the PMOS pairs),
+  and the two nets of each pair have neighbouring spines.
+- Output clamp (L2). The clamp sat at the far end of the PMOS tail tier, and
+  out ran 147 um along it under the pbias and vdd stubs. It now stands
+  before the fold devices in their tier. It is drawn with out on its drain
+  side, so it shares the fold devices' out track, and LVS matches it with
+  source and drain exchanged.
+- Shield spines (L3). Every static spine (supplies, bias lines, fast and
+  fast_b) now runs the whole height of the core. Each sensitive spine has a
+  vss or vdd spine on either side, so inp and inn lie between supplies. The
+  range lines lie outermost, and their tracks run where no input spine
+  reaches (below the NMOS pairs' input tracks, and above the PMOS short
+  tier, whose switches now take their gate from above). The NMOS pairs come
+  first in their tier, so no mirror or fast stub crosses an input track.
+  A static track lies between each sensitive track and any other track. A
+  track that only shields starts at the supply spine nearest before the
+  tracks it separates.
+- Dummies (L4). A dummy now copies the unit beside it. Between two units of
+  different shape it is doubled, one copy of each. The input pairs, both
+  stealing pairs, the mirror cascodes and the sinks now see dummies of
+  their own shape at both ends.
+- Mirror coupling (L5). The mirror spine has supply spines on both sides,
+  and both bottom spines lie on one side of it. Most of the coupling was not
+  in the spines, though (see below).
+
+The core grew from 220.0 um by 252.3 um (55,510 um2) to 244.1 um by 274.8 um
+(67,068 um2), because of the shield tracks and spines. The rule script reads
+3.50 um of LU.b margin (3.66 before) and 0.46 um on the wide-metal spacing
+(0.86 before).
+
+Figures
+   The symmetry bench (layout/symmetry.py) sums the capacitors of the Magic
+   extraction of the GDS, the netlist that signoff/uluwa_preamp.toml
+   simulates. The figures below are from ``signoff run
+   signoff/uluwa_preamp.toml --only spec``, on the first drawn core and on
+   the mended one. Net totals and pair couplings came from the same
+   extraction (build/extracted/uluwa_preamp.spice after ``make layout``).
+
+.. list-table:: Wiring capacitance, drawn core extracted
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Before
+     - After
+   * - top_mismatch_pct (top_left, top_right)
+     - 5%
+     - 1.52
+     - 0.67
+   * - top_sw_mismatch_pct (top_left_mid_sw, top_right_mid_sw)
+     - 5%
+     - 28.9
+     - 0.63
+   * - bottom_mismatch_pct (bottom_left, bottom_right)
+     - 5%
+     - 1.95
+     - 1.32
+   * - out_to_inn_ff
+     - 0.2 fF
+     - 0.746
+     - 0.027
+   * - fast_to_inn_ff
+     - 0.2 fF
+     - 2.59
+     - 0.000
+   * - fast_b_to_inn_ff
+     - 0.2 fF
+     - 2.67
+     - 0.001
+   * - out_to_inp_ff
+     - none
+     - 0.034
+     - 0.028
+   * - fast_to_inp_ff
+     - none
+     - 0.002
+     - 0.000
+   * - fast_b_to_inp_ff
+     - none
+     - 0.077
+     - 0.049
+
+.. list-table:: Net totals and couplings in fF, drawn core extracted
+   :header-rows: 1
+
+   * - Net or pair
+     - Before
+     - After
+   * - top_left, top_right
+     - 62.6, 63.5
+     - 66.1, 65.7
+   * - top_left_mid_sw, top_right_mid_sw
+     - 62.9, 84.1
+     - 67.9, 68.3
+   * - bottom_left, bottom_right
+     - 37.3, 38.1
+     - 33.4, 33.9
+   * - mirror
+     - 83.9
+     - 71.1
+   * - out
+     - 34.0
+     - 26.3
+   * - inp, inn
+     - 40.8, 46.6
+     - 47.6, 52.0
+   * - each 100 kb/s summer side, to all but the other side
+     - 78.6, 98.3
+     - 117.9, 117.9
+   * - from one 100 kb/s summer side to the other
+     - 46.1
+     - 14.7
+   * - out to vdd, out to pbias
+     - 13.0, 5.3
+     - 7.2, 0.0
+   * - mirror to bottom_left, to bottom_right
+     - 13.9, 22.0
+     - 1.25, 1.41
+
+The cross coupling between the summer sides has mostly become capacitance to
+the supplies. Each side now carries more to ground but less between the
+sides. The gm bench is a DC sweep, which the wiring capacitance does not
+reach, and its figures moved by under 0.01 point. Extracted, signoff sim gm gave gm_dev_10k_pct and
+gm_dev_100k_pct of 7.82% and 6.05% (tt_27c_1v20), 8.77% and 11.08%
+(ss_0c_1v08) and 11.76% and 8.59% (ff_70c_1v32), the same as on the first
+core. We have not yet run the chain benches of signoff/uluwa.toml on the
+mended core, so their delays and pulse widths are still those of the
+first one.
+
+Shield tracks stopped at the edge of the core
+   The first shield tracks started at the supply spines next to the core,
+   so along the spines they shielded nothing. fast_b put 0.45 fF into inp
+   that way. Each shield track now starts at the supply spine nearest before
+   the two tracks it separates.
+
+Sink stubs coupled the mirror to the sink drains
+   With shielded spines, mirror still coupled 16.7 fF to bottom_right and
+   13.6 fF to bottom_left. The sinks (l = 40 um) stood at the bottom of the
+   80 um tail tier, so their gate and drain stubs ran 40 um side by side to
+   the channel above. In the ABBA row four drain stubs lie beside a gate
+   stub on the right side and three on the left. A unit shorter than its
+   tier whose source is a supply now sits at the top of the tier, so its
+   long stub is the supply's. The couplings fell to 1.41 fF and 1.25 fF.
+
+Full-height shields added capacitance
+   At a 1 um spine pitch the shields raised top_left and top_right to
+   69.7 fF and 68.9 fF. The sensitive spines and their shields now sit on a
+   1.5 um pitch (65.2 fF and 64.8 fF). A 2 um pitch gave 63.6 fF and 63.7 fF,
+   but the longer tracks left 2.5% between the bottom nets and between the
+   top-source drain nets, so we kept 1.5 um. Dropping the shield between a
+   sensitive and an ordinary track saved 8 um of height, but put
+   ip1_mid_sw beside top_right along the whole first top-source tier, and
+   top_mismatch_pct rose to 5.05%. We kept those shields.
+
+The left net of each pair came out heavier
+   With the left net of each pair on the outer spine, top_left carried
+   2.6 fF more than top_right and bottom_left 1.4 fF more than bottom_right.
+   Part of it is the outer spine's longer tracks, which cross two more
+   spines. The right nets now lie outside, and every pair is within 1.4%.
+
+The deeper channels broke LU.a
+   With the shield tracks, the kit's DRC found 65 LU.a errors in the PMOS
+   short tier. The ring below it and the strip above lay about 40 um apart,
+   so the middle of the pairs was just over 20 um from an n-well tie.
+   Narrower gaps beside the ties (0.5 um instead of 0.8 um, kept since)
+   passed, with under 0.1 um to spare. Tie columns, as in the NMOS tiers,
+   would cut a matched group. A tie strip now runs above the tier's units,
+   which their stubs cross on Metal2, and DRC and LVS pass. A KLayout
+   measure outside the project's scripts puts the largest distance from
+   P+ active in the n-well to a tie at 10.9 um now. The clamp was also tried at
+   the start of that tier instead of beside the fold devices. out then
+   carried 30.5 fF against 27.5 fF, so the clamp stayed in the fold
+   devices' tier.
 
 Crossings and mismatch
 ----------------------

@@ -90,8 +90,10 @@ xpark26 park25 park26 vss rhigh w=0.5u l=84u b=3
 xpark27 park26 parkfoot vss rhigh w=0.5u l=84u b=3
 xparkswn parkfoot fast park vss sg13_lv_nmos w=0.15u l=0.13u
 xparkswp parkfoot fast_b park vdd sg13_lv_pmos w=0.3u l=0.5u
-* 14 pF, so that with the preamp's input the whole is ten times the 100 kb/s node
-xparkcap park vss cap_cmim w=96.7u l=96.7u
+* 14 pF, so that with the preamp's input the whole is ten times the 100 kb/s node.
+* It also sets the 10 kb/s time constant, which spreads 2.38 to 1 over the
+* corners against a window of 2.42 to 1, so the size centres it in the window.
+xparkcap park vss cap_cmim w=95.9u l=95.9u
 
 * RANGE SWITCH
 * Minimum NMOS, because its gate sits at vdd at 10 kb/s and tunnelling
@@ -117,10 +119,12 @@ xliftdegenerate9 liftdeg8 vss vss rhigh w=0.5u l=84u b=3
 xliftdiode liftgate liftgate vdd vdd sg13_lv_pmos w=0.5u l=5u
 
 * LIFT
-* 1/32 of the reference branch into each resistor end, about 0.22 nA. At
-* 10 kb/s the parked lift runs through its own string into hold.
-xliftthr thr liftgate vdd vdd sg13_lv_pmos w=0.5u l=160u
-xliftpark parkfoot liftgate vdd vdd sg13_lv_pmos w=0.5u l=160u
+* 1/26 of the reference branch into each resistor end, about 0.27 nA. At
+* 10 kb/s the parked lift runs through its own string into hold. At 1/32
+* the lift met 7 mV at ss only with the preamp's input current added, which
+* grew fivefold at ff and took the lift to 11.5 mV there.
+xliftthr thr liftgate vdd vdd sg13_lv_pmos w=0.5u l=130u
+xliftpark parkfoot liftgate vdd vdd sg13_lv_pmos w=0.5u l=130u
 
 * FAST BLEED
 * A follower draws more from hold at large carriers, so the fall to thr

@@ -40,6 +40,9 @@ xbleedsw bleedmid nbias vss vss sg13_lv_nmos w=2.1u l=80u ng=14
 xbleedswitch hold fast bleedmid vss sg13_lv_nmos w=1u l=0.5u
 
 * HOLD CAPACITOR
-* 0.79 pF, with the node's devices and resistor ends about 1 pF
-xhold hold vss cap_cmim w=23u l=23u
+* 0.21 pF. The preamp's sig input behind the carrier filter, the resistor
+* ends and M2 already put 0.75 pF on hold at 10 kb/s and 1.7 pF at 100 kb/s.
+* With 0.79 pF here the whole node came to 1.6 and 2.5 pF. Without any,
+* hold at 100 mV fell 3 mV at ff and the steady margin with it.
+xhold hold vss cap_cmim w=12u l=12u
 .ends

@@ -28,6 +28,14 @@ xmp4 bottom_right inn tail_p2 vdd sg13_lv_pmos w=6.6u l=8u ng=2
 * MP5-6, drains on the MN3-4 tail
 xmp5 tail_n2 inp tail_p3 vdd sg13_lv_pmos w=0.9u l=1u
 xmp6 tail_n2 inn tail_p3 vdd sg13_lv_pmos w=0.9u l=1u
+* MP5-6 CATCH
+* IP3's surplus has nowhere to go while MP5-6 empty the MN3-4 tail, so
+* tail_n2 and tail_p3 rose to the supply and MP6 tunnelled 0.26 nA into
+* thr at ff, 70 C, a third of the quiet lift. These take the surplus to
+* vss once tail_n2 climbs a V_SG above the inputs, which holds tail_p3
+* near 0.45 V. They stay off whenever MN3-4 conduct.
+xcatch_left vss inp tail_n2 vdd sg13_lv_pmos w=0.5u l=1u
+xcatch_right vss inn tail_n2 vdd sg13_lv_pmos w=0.5u l=1u
 
 * NMOS TAILS
 * Every 9-unit section keeps its gate on the bias line and is switched in

@@ -6,10 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from synthetic import HALF_BIT, KNOWN_ANSWER, VDD, known_answer_text, rise_fall_delays, synthetic_dout
+from synthetic import (
+    HALF_BIT, KNOWN_ANSWER, RAMP, VDD, known_answer_text, rise_fall_delays, synthetic_dout, wrdata_text,
+)
 from uluwa.measure import (
-    MeasureError, expected_edges, find_crossings, match_edges, measure_dout,
-    pulse_deviations, read_wrdata, sample_chips, worst_pulse,
+    MeasureError, count_glitches, expected_edges, find_crossings, match_edges, measure_dout,
+    pulse_deviations, read_run_dout, read_wrdata, sample_chips, worst_pulse,
 )
 from uluwa.pattern import chip_sequence, envelope_pwl
 
@@ -80,7 +82,7 @@ def test_known_answer_figures():
     assert result.delay == pytest.approx(0.045 * HALF_BIT, abs=1e-12)
     assert result.pwd_pct == pytest.approx(3.0, abs=1e-6)
     assert result.worst_pulse == 0
-    assert result.extra_edges == 0
+    assert result.glitches == 0
 
 
 def test_known_answer_median_follows_the_majority_direction():
@@ -99,7 +101,7 @@ def test_known_answer_through_cli():
     result = run_measure(KNOWN_ANSWER.parent)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {
-        "errors": 0, "delay_us": 2.25, "pwd_pct": 3.0, "pwd_worst_pulse": 0, "extra_edges": 0,
+        "errors": 0, "delay_us": 2.25, "pwd_pct": 3.0, "pwd_worst_pulse": 0, "glitches": 0,
     }
 
 
@@ -148,7 +150,7 @@ def test_flipped_chip_loses_its_pulses():
     received[3] = 1
     result = measure_dout(*synthetic_dout(received, 0.04 * HALF_BIT), SEGMENT, HALF_BIT, THRESHOLD)
     assert result.delay == pytest.approx(0.04 * HALF_BIT, abs=1e-12)
-    assert result.extra_edges == 1
+    assert result.glitches == 1
     assert result.pwd_pct == pytest.approx(200.0)
     assert result.worst_pulse == 1
 
@@ -159,40 +161,136 @@ def test_stuck_low_counts_every_high_chip():
     assert result.errors == np.count_nonzero(SEGMENT) == 4
     assert np.isnan(result.delay)
     assert result.pwd_pct == pytest.approx(200.0)
-    assert result.extra_edges == 0
+    assert result.glitches == 0
 
 
 def test_stuck_low_through_cli():
     result = run_measure(CASES / "stuck_low")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"errors": 4, "pwd_pct": 200.0, "pwd_worst_pulse": 1, "extra_edges": 0}
+    assert figures(result.stdout) == {"errors": 4, "pwd_pct": 200.0, "pwd_worst_pulse": 1, "glitches": 0}
     assert "no dout edge matched" in result.stderr
-
-
-def glitched(start, width=0.05):
-    time, value = synthetic_dout(SEGMENT, 0.04 * HALF_BIT)
-    glitch = np.array([start, start + 0.01, start + width, start + width + 0.01]) * HALF_BIT
-    order = np.searchsorted(time, glitch)
-    return np.insert(time, order, glitch), np.insert(value, order, [0, VDD, VDD, 0])
-
-
-def test_glitch_between_centres_is_extra_edges_only():
-    result = measure_dout(*glitched(3.2), SEGMENT, HALF_BIT, THRESHOLD)
-    assert result.extra_edges == 2
-    assert result.errors == 0
-    assert result.pwd_pct == pytest.approx(0.0, abs=1e-6)
-
-
-def test_glitch_on_a_centre_is_an_error():
-    result = measure_dout(*glitched(3.5, width=0.1), SEGMENT, HALF_BIT, THRESHOLD)
-    assert result.extra_edges == 2
-    assert result.errors == 1
 
 
 def test_dout_too_short_for_the_last_chip():
     time, value = synthetic_dout(SEGMENT, 0.04 * HALF_BIT, end=9.2 * HALF_BIT)
     with pytest.raises(MeasureError, match="chip centres"):
         sample_chips(time, value, THRESHOLD, HALF_BIT, SEGMENT.size, 0.04 * HALF_BIT)
+
+
+# GLITCHES
+# A glitch flips dout for 0.3 us between its threshold crossings, against a
+# 50 us half-bit, on the segment with every edge 4 % of a half-bit late.
+
+GLITCH = 0.3e-6
+GLITCH_RAMP = 20e-9
+
+
+def clean_segment():
+    return synthetic_dout(SEGMENT, 0.04 * HALF_BIT)
+
+
+def glitched(start, width=GLITCH, trace=None):
+    """dout flipped from start half-bits on for width seconds, threshold to threshold."""
+    time, value = clean_segment() if trace is None else trace
+    at = start * HALF_BIT
+    glitch = at + np.array([-GLITCH_RAMP / 2, GLITCH_RAMP / 2, width - GLITCH_RAMP / 2, width + GLITCH_RAMP / 2])
+    base = np.interp(at, time, value)
+    order = np.searchsorted(time, glitch)
+    return np.insert(time, order, glitch), np.insert(value, order, [base, VDD - base, VDD - base, base])
+
+
+def start_artifact(time, value, fall=0.3):
+    """dout high from the start and falling at fall half-bits, inside the lead chip."""
+    edge = fall * HALF_BIT + np.array([-RAMP / 2, RAMP / 2])
+    assert edge[-1] < time[1]
+    return np.concatenate([[0.0], edge, time[1:]]), np.concatenate([[VDD, VDD, 0.0], value[1:]])
+
+
+def test_glitches_count_from_the_first_expected_edge():
+    expected_times = np.array([1.0, 2.0, 4.0]) * HALF_BIT
+    unmatched = np.array([0.0, 0.99, 1.0, 3.2, 9.9]) * HALF_BIT
+    assert count_glitches(expected_times, unmatched) == 3
+
+
+def test_glitches_need_an_expected_edge():
+    with pytest.raises(MeasureError, match="no edge"):
+        count_glitches(np.array([]), np.array([0.5]))
+
+
+@pytest.mark.parametrize("start", [1.2, 2.3, 3.2, 7.2, 9.7],
+                         ids=["dip after the first edge", "after a matched edge", "up in a low pair",
+                              "dip in a high pair", "in the tail chip"])
+def test_glitch_between_centres_is_two_glitches(start):
+    clean = measure_dout(*clean_segment(), SEGMENT, HALF_BIT, THRESHOLD)
+    time, value = glitched(start)
+    assert np.diff(find_crossings(time, value, THRESHOLD)[0]).min() == pytest.approx(GLITCH, abs=1e-12)
+
+    result = measure_dout(time, value, SEGMENT, HALF_BIT, THRESHOLD)
+    assert clean.glitches == 0
+    assert result.glitches == 2
+    assert result.errors == clean.errors == 0
+    assert result.pwd_pct == clean.pwd_pct
+    assert result.delay == clean.delay
+
+
+def test_two_glitches_count_four():
+    trace = glitched(3.2)
+    result = measure_dout(*glitched(7.2, trace=trace), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.glitches == 4
+    assert result.errors == 0
+
+
+def test_glitch_on_a_centre_is_an_error():
+    result = measure_dout(*glitched(3.5, width=0.1 * HALF_BIT), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.glitches == 2
+    assert result.errors == 1
+
+
+def test_start_artifact_is_no_glitch():
+    time, value = start_artifact(*clean_segment())
+    assert find_crossings(time, value, THRESHOLD)[0][0] == pytest.approx(0.3 * HALF_BIT, abs=1e-12)
+    result = measure_dout(time, value, SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.glitches == 0
+    assert result.errors == 0
+
+
+def test_glitch_inside_the_lead_chip_is_no_glitch():
+    # after the lead chip's centre, so the chip level is right as well
+    result = measure_dout(*glitched(0.7), SEGMENT, HALF_BIT, THRESHOLD)
+    assert result.glitches == 0
+    assert result.errors == 0
+
+
+def test_glitches_through_cli(tmp_path):
+    time, value = glitched(3.2, trace=start_artifact(*clean_segment()))
+    (tmp_path / "dout.txt").write_text(wrdata_text(time, value))
+    result = run_measure(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {
+        "errors": 0, "delay_us": 2.0, "pwd_pct": 0.0, "pwd_worst_pulse": 0, "glitches": 2,
+    }
+
+
+def garbled_glitch_run(folder):
+    """A glitched run with a letter O inside the value on line 6."""
+    lines = wrdata_text(*glitched(3.2)).splitlines(keepends=True)
+    time_text, value_text = lines[5].split()
+    lines[5] = f" {time_text}  {value_text.replace('0', 'O', 1)} \n"
+    (folder / "dout.txt").write_text("".join(lines))
+
+
+def test_garbled_glitch_run_fails_in_the_cli(tmp_path):
+    garbled_glitch_run(tmp_path)
+    result = run_measure(tmp_path)
+    assert result.returncode == 2
+    assert f"{tmp_path / 'dout.txt'}:6: not two numbers" in result.stderr
+    assert result.stdout == ""
+
+
+def test_garbled_glitch_run_is_refused(tmp_path):
+    garbled_glitch_run(tmp_path)
+    with pytest.raises(MeasureError, match=r"dout\.txt:6: not two numbers"):
+        read_run_dout(tmp_path / "dout.txt", VDD, 0.0)
 
 
 # BAD INPUT
@@ -267,7 +365,7 @@ def test_start_skips_an_earlier_phase(tmp_path):
     assert found["late_errors"] == 0
     assert found["late_delay_us"] == pytest.approx(0.045 * HALF_BIT * 1e6, abs=1e-6)
     assert found["late_pwd_pct"] == pytest.approx(3.0, abs=1e-3)
-    assert set(found) == {"late_errors", "late_delay_us", "late_pwd_pct", "late_pwd_worst_pulse", "late_extra_edges"}
+    assert set(found) == {"late_errors", "late_delay_us", "late_pwd_pct", "late_pwd_worst_pulse", "late_glitches"}
 
 
 def test_start_of_zero_counts_the_earlier_phase(tmp_path):

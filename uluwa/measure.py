@@ -129,6 +129,18 @@ def count_errors(levels, chips):
     return int(np.count_nonzero(np.asarray(levels) != np.asarray(chips)))
 
 
+# GLITCHES
+
+def count_glitches(expected_times, unmatched):
+    """Detected edges that match no expected edge, from the first expected edge on."""
+    if len(expected_times) == 0:
+        raise MeasureError("the chip sequence holds no edge")
+    # dout settles from its start level inside the quiet lead (the forced
+    # crest, or the last preamble edge before --start), so edges ahead of the
+    # first expected edge are left out.
+    return int(np.count_nonzero(np.asarray(unmatched, dtype=float) >= expected_times[0]))
+
+
 # PULSE WIDTH
 
 def pulse_deviations(expected_times, matched, half_bit):
@@ -160,12 +172,12 @@ class Measurement:
     delay: float          # seconds, NaN when no edge matched
     pwd_pct: float
     worst_pulse: int
-    extra_edges: int
+    glitches: int
 
 
 def read_chips(time, value, chips, half_bit, threshold):
-    """Expected edge times, matched edges, used detected edges, the median delay and
-    the level of each chip sampled at its centre after that delay."""
+    """Expected edge times, matched edges, times of the detected edges left unmatched,
+    the median delay and the level of each chip sampled at its centre after that delay."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     expected_times, expected_directions = expected_edges(chips, half_bit)
@@ -174,12 +186,12 @@ def read_chips(time, value, chips, half_bit, threshold):
     delay = decision_delay(expected_times, matched)
     shift = 0.0 if math.isnan(delay) else delay
     levels = sample_chips(time, value, threshold, half_bit, len(chips), shift)
-    return expected_times, matched, used, delay, levels
+    return expected_times, matched, edge_times[~used], delay, levels
 
 
 def measure_dout(time, value, chips, half_bit, threshold):
     chips = np.asarray(chips, dtype=int)
-    expected_times, matched, used, delay, levels = read_chips(time, value, chips, half_bit, threshold)
+    expected_times, matched, unmatched, delay, levels = read_chips(time, value, chips, half_bit, threshold)
 
     _, _, deviation = pulse_deviations(expected_times, matched, half_bit)
     index, pwd = worst_pulse(deviation)
@@ -189,7 +201,7 @@ def measure_dout(time, value, chips, half_bit, threshold):
         delay=delay,
         pwd_pct=pwd,
         worst_pulse=index,
-        extra_edges=int(np.count_nonzero(~used)),
+        glitches=count_glitches(expected_times, unmatched),
     )
 
 
@@ -200,7 +212,7 @@ def format_figures(result, prefix=""):
     lines += [
         f"pwd_pct = {result.pwd_pct:.3f}",
         f"pwd_worst_pulse = {result.worst_pulse}",
-        f"extra_edges = {result.extra_edges}",
+        f"glitches = {result.glitches}",
     ]
     return "\n".join(prefix + line for line in lines)
 
@@ -243,9 +255,10 @@ def read_run_dout(path, vdd, start):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m uluwa.measure",
-        description="Count chip errors and pulse-width distortion in dout from a chain bench.",
+        description="Count chip errors, pulse-width distortion and glitches in dout from a chain bench.",
         epilog="Pulses are numbered from 0 between the first two expected edges. "
-        "delay_us is left out when no dout edge matches an expected edge.",
+        "delay_us is left out when no dout edge matches an expected edge. "
+        "glitches counts the dout edges from the first expected edge on that match no expected edge.",
     )
     add_pattern_arguments(parser)
     parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD), dout threshold at half of it")

@@ -21,6 +21,8 @@ TIMES = Path("build/pattern")
 BENCHES = [
     ("frame_10k_100mv", 10e3, "10 kb/s, fast low"),
     ("frame_100k_100mv", 100e3, "100 kb/s, fast high"),
+    ("frame_10k_500mv", 10e3, "10 kb/s, fast low"),
+    ("frame_100k_500mv", 100e3, "100 kb/s, fast high"),
 ]
 
 
@@ -43,6 +45,7 @@ class Run:
     errors: int = 0
     bit_errors: int = 0
     invalid_bits: int = 0
+    glitches: int = 0
     pwd_pct: float = 0.0
     pattern_pwd_pct: float = 0.0
     worst: str = ""
@@ -124,6 +127,7 @@ def read_run(bench, rate, range_text, corner, vdd):
         return run
 
     run.errors = measured.errors
+    run.glitches = measured.glitches
     run.pwd_pct = measured.pwd_pct
     run.pattern_pwd_pct = pattern_only.pwd_pct
     run.worst = pulse_place(measured.worst_pulse, chips, half_bit, len(pattern))
@@ -175,6 +179,7 @@ def run_section(run, sent):
             ["Half-bit errors", run.errors],
             ["Bit errors", f"{run.bit_errors} of {len(sent)}"],
             ["Invalid bits", run.invalid_bits],
+            ["Glitches", run.glitches],
             ["pwd_pct", f"{run.pwd_pct:.3f}"],
             ["Worst pulse", run.worst],
             ["pwd_pct of the wake pattern alone", f"{run.pattern_pwd_pct:.3f}"],
@@ -192,8 +197,8 @@ def run_section(run, sent):
 
 def summary_row(run):
     if run.failure:
-        return [run.bench, run.corner, run.amplitude, "run failed", "", "", "", run.cpu]
-    return [run.bench, run.corner, run.amplitude, run.errors, run.bit_errors, f"{run.pwd_pct:.3f}",
+        return [run.bench, run.corner, run.amplitude, "run failed", "", "", "", "", run.cpu]
+    return [run.bench, run.corner, run.amplitude, run.errors, run.bit_errors, run.glitches, f"{run.pwd_pct:.3f}",
             f"{run.pattern_pwd_pct:.3f}", run.cpu]
 
 
@@ -206,9 +211,10 @@ def document(runs):
         "We run the whole receiver chain on transistors through one complete wake",
         "frame, starting from quiet with the averager at its quiet level. The frame",
         f"holds {LEAD} quiet lead chips, {PREAMBLE} preamble bits (Manchester zeros), the wake",
-        f"pattern 0x{WAKE_HEX} sent MSB first, and {TAIL} quiet tail chip, at 100 mV peak at the",
-        "detector. Each bench of signoff/records/uluwa_records.toml runs at the three",
-        "main corners.",
+        f"pattern 0x{WAKE_HEX} sent MSB first, and {TAIL} quiet tail chip, at 100 mV and at 0.5 V",
+        "peak at the detector. Each bench of signoff/records/uluwa_records.toml runs",
+        "at the three main corners. The pattern pwd_pct of every run must stay within",
+        "the 10% limit of the pulse-width rows, and we aim at 8%.",
         "",
         "These figures come from ``make pattern``, with the drawn preamp core",
         "extracted, since the configuration simulates the extracted core (its",
@@ -222,6 +228,9 @@ def document(runs):
         "  (``python3 -m uluwa.measure``).",
         f"- Bit errors count all {len(sent)} bits of the frame (``python3 -m uluwa.ber``). A bit whose",
         "  two chips are equal is invalid, shown as x, and counts as an error.",
+        "- Glitches are the dout edges from the first expected edge on that match",
+        "  no expected edge. A short glitch between two chip centres changes",
+        "  neither the half-bit errors nor pwd_pct, so it shows only here.",
         "- pwd_pct is the largest deviation of a pulse between two expected edges",
         "  from its nominal width, in percent of a half-bit. Pulses are numbered from",
         "  0, and bits from 0 within the preamble and within the pattern. The",
@@ -236,7 +245,8 @@ def document(runs):
         "",
     ]
     lines += simple_table(
-        ["Bench", "Corner", "Amplitude", "Half-bit errors", "Bit errors", "pwd_pct", "Pattern pwd_pct", "CPU time"],
+        ["Bench", "Corner", "Amplitude", "Half-bit errors", "Bit errors", "Glitches", "pwd_pct", "Pattern pwd_pct",
+         "CPU time"],
         [summary_row(run) for run in runs],
     )
     lines.append("")
