@@ -18,6 +18,9 @@ chain: install layout model
 # The whole frame from quiet at the three main corners, one signoff sim a
 # job. The 10 kb/s frame takes about 37 minutes of CPU a corner, so start
 # make pattern in the background. Failed runs are still written to the record.
+# A 10 kb/s frame holds 5 GB (100 mV) to more than 7 GB (0.5 V) by its end.
+# Three of them side by side ran out of memory on a 23 GB machine, so at
+# most two jobs run at once.
 # Each run gets its own --out folder. signoff sim locks and empties the
 # folder of a bench, so corners of one bench can neither run side by side
 # nor keep their results one after the other.
@@ -27,7 +30,7 @@ FRAME_CORNERS := tt_27c_1v20 ss_0c_1v08 ff_70c_1v32
 FRAME_RUNS := $(foreach bench,$(FRAMES),$(FRAME_CORNERS:%=frame-$(bench).%))
 
 pattern: install layout model
-	-$(MAKE) -k -j6 --output-sync=target $(FRAME_RUNS)
+	-$(MAKE) -k -j2 --output-sync=target $(FRAME_RUNS)
 	$(PYTHON) -m uluwa.record --output doc/pattern_record.rst
 
 frame-%:

@@ -302,6 +302,25 @@ Changing the bleed did nothing at 100 kb/s
    100 mV, 100 kb/s pulse-width distortion at 14.5% (rx100k_100mv, tt). The
    clamp's and M2's reverse currents set the fall at that amplitude.
 
+Hold node carried 1.6 and 2.5 pF
+   With the preamp and averager as load, the whole capacitance on hold came
+   to 1.53 to 1.63 pF at 10 kb/s and 2.47 to 2.55 pF at 100 kb/s against
+   1.5 and 2.0 pF, and the 10 kb/s fall at 525 mV was 0.099 V/us at ss.
+   The preamp's sig input behind the carrier filter, the resistor ends and
+   M2 alone put about 0.75 pF and 1.7 pF there, so the 0.79 pF hold
+   capacitor was most of the excess. We tried three sizes on the detector
+   benches (catch devices and lift of the preamp notes in place, core
+   extracted before the symmetry work).
+
+   - Attempt 1, 0.4 pF. 1.17 pF and 2.09 pF at ss_0c_1v08, so the 100 kb/s
+     row still missed.
+   - Attempt 2, no capacitor. 0.75 to 0.80 pF and 1.66 to 1.76 pF, but hold
+     at 100 mV fell from 57.8 mV to 54.9 mV at ff_70c_1v32 as its ripple
+     grew, and detector_steady_margin_100k fell to 6.6 mV there.
+   - Attempt 3, 0.21 pF (12 um square). 0.98 to 1.00 pF and 1.88 to
+     1.95 pF over the three corners, slope_10k 0.157 V/us at ss, and the
+     steady margins 7.5 and 7.3 mV at ff. This is the design.
+
 Averager and carrier filter
 ---------------------------
 
@@ -312,6 +331,16 @@ Parked capacitor loaded thr
    reached 0.316 V against 0.315 V. Note that the two resistors then act in
    parallel at 10 kb/s, so the 10 kb/s time constant is about 2 bits instead
    of 4.
+
+10 kb/s time constant off centre
+   averager_tau_10k read 5.86 bits at ss_0c_1v08 and 2.47 bits at
+   ff_70c_1v32 against a window of 2.4 to 5.8 bits. The spread, 2.38 to 1,
+   comes from rhigh and cap_cmim together and fits the window's 2.42 to 1
+   only when centred. At 10 kb/s the parked capacitor sets the time
+   constant, so we cut it by 1.7% (95.9 um square). The detector bench then
+   gives 5.77, 3.97 and 2.43 bits at ss, tt and ff. The margin is thin at
+   both ends, and a wider window would need a different resistor or
+   capacitor kind for one of the two.
 
 Range switch tunnelled into the lift
    A 0.3 um by 0.5 um NMOS in the range switch added 7 mV to thr - hold at
@@ -531,6 +560,21 @@ Figures lost between analyses
    reset and the calibration silently did not happen. The deck now carries
    every figure that crosses an analysis in a control variable.
 
+Glitches passed unseen
+   The measurement samples each chip at its centre and matches the first
+   dout edge of each direction near each expected edge. A short glitch
+   between two chip centres therefore changed neither errors nor pwd_pct.
+   Unmatched edges were printed as extra_edges, which no row read, and
+   every chain run printed 1 there. That edge is the start artifact. dout
+   begins high from the forced crest and falls inside the lead chip, and in
+   the 100 kb/s runs it is the delayed fall of the last preamble bit, 1.4 us
+   into the 5 us lead chip at tt. The measurement now prints ``glitches``,
+   the unmatched edges from the first expected edge on, and project rows
+   hold it at zero on every chain bench. We count from the first expected
+   edge rather than one half-bit before it. With a single lead chip the
+   first expected edge ends that chip, so half a bit earlier is the start
+   of the window, and the artifact would count on every run.
+
 The 100 kb/s detector figures carried the 10 kb/s parked level
    The detector bench ran both ranges in one deck, and the 100 kb/s
    calibration started from the parked capacitor level that the 10 kb/s
@@ -573,6 +617,117 @@ Sign-off run over its time aim
    The clean-clone run of the change took 21.7 minutes and 158 CPU minutes.
    thr_drift_500mv_10k moved from 3.9 mV to 4.5 mV at ff_70c_1v32 and stays
    open. pwd_500mv_10k at ss_0c_1v08 went from 8.47% to 8.43%.
+
+Start level of the 10 kb/s runs
+   thr_drift_500mv_10k read 2.42 mV at tt_27c_1v20, 0.889 mV at ss_0c_1v08
+   and 4.50 mV at ff_70c_1v32 against 2 mV. The 10 kb/s runs started at the
+   settled level plus a ripple that the calibration estimates linearly from
+   three odd harmonics of a square wave, and at 0.5 V peak the fast bleed
+   and the preamp's switched input make the real ripple differ from it. The
+   100 kb/s runs carry a preamble and keep their start.
+
+   We judged each attempt on the first 150 us of the rx10k_500mv run, which
+   holds both drift points, in a deck outside CI built from the bench's own
+   netlist (core extracted). Started at the calibrated crest and 1 mV and
+   3 mV above it, the drift was linear in the start to within 0.05 mV and
+   reached zero 2.9 mV above the crest at tt, 1.4 mV at ss and 3.8 mV at ff.
+   The averager's time constant comes from one AC point at a
+   five-hundredth of the bit rate with hold forced to its mean, 4.02, 5.86
+   and 2.45 bits. At the first harmonic the phase of thr lies beyond 90
+   degrees, so the calibration's own AC points give no time constant.
+
+   - Attempt 1, a shooting step across the first bit. One run of the lead
+     chip and the first bit read thr and park at 100 us, the same point of
+     the bit as the start, and the start moved to the fixed point that the
+     contraction per bit gives. That point came out 12.4 mV below the crest
+     at tt, and the drift from it read 13.1 mV. thr falls 26.6 mV in the
+     lead chip but 23.3 mV in the next quiet chip. hold is released from
+     halfway between its mean and its carrier level and reads 0.28 V after
+     1 us, against 0.50 V one bit later, and the strings start with a
+     linear charge. A start level of thr alone cannot make the first bit
+     periodic.
+   - Attempt 2, the crest from the calibration's chip pair. The pair, a high
+     and a quiet chip from the settled level, already runs for hold's mean.
+     Its trough extrapolated with the same contraction, plus the rise of its
+     high chip, gave 282.0 mV at tt, 1.8 mV below the ripple estimate, and a
+     drift of 4.00 mV. The pair starts with hold at its quiet level and with
+     the same start charge in the strings.
+   - Attempt 3, a shooting step read at the ends of the quiet chips. The
+     same run reads thr and park at drift_from and drift_to. The start moves
+     by that change divided by the decay from the start to drift_from and by
+     the part of the error lost over the bit, both from the AC time
+     constant. The drift answers the start 7 to 13% more strongly than that
+     time constant gives, so about a tenth of the error stays. chain.sp now
+     does this for Manchester data at 10 kb/s. A dry run of the fixture,
+     with its analyses and parameter changes replaced by echo, printed the
+     same lines before and after for every other bench that includes it.
+
+   We ran both benches at the three corners before and after attempt 3
+   (``signoff sim signoff/uluwa.toml rx10k_500mv --corner tt_27c_1v20 --out
+   build/scratch/...``, the same for the other runs, core extracted):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - thr_drift_mv before
+        - thr_drift_mv after
+        - pwd_pct before
+        - pwd_pct after
+        - Errors before and after
+      * - rx10k_500mv
+        - tt_27c_1v20
+        - 2.42
+        - -0.188
+        - 4.523
+        - 4.439
+        - 0
+      * - rx10k_500mv
+        - ss_0c_1v08
+        - 0.889
+        - -0.109
+        - 8.433
+        - 8.355
+        - 0
+      * - rx10k_500mv
+        - ff_70c_1v32
+        - 4.50
+        - -0.319
+        - 1.744
+        - 1.693
+        - 0
+      * - rx10k_100mv
+        - tt_27c_1v20
+        - 0.337
+        - -0.002
+        - 1.352
+        - 1.278
+        - 0
+      * - rx10k_100mv
+        - ss_0c_1v08
+        - 0.201
+        - -0.001
+        - 1.250
+        - 1.191
+        - 0
+      * - rx10k_100mv
+        - ff_70c_1v32
+        - 0.475
+        - -0.024
+        - 2.772
+        - 2.918
+        - 0
+
+   rx10k_50mv, which includes the same fixture, went from 0.100 mV to
+   -0.002 mV at tt and from 0.226 mV to -0.004 mV at ff, with the same
+   errors (0 at tt, the 3 half-bits of the stretch row at ff). The stretch
+   row pwd_500mv_10k_margin stays missed at ss_0c_1v08.
+
+   The shooting run took 46 to 57 s of analysis time at 0.5 V in the outside
+   deck. Whole runs took 24 to 48 s more CPU time than before (8 to 16%) at
+   0.5 V, 19 to 34 s (6 to 12%) at 100 mV and 44 to 50 s (17 to 20%) at
+   50 mV, on a machine shared with other runs.
 
 Layout
 ------
@@ -697,7 +852,10 @@ below. We mended them in layout/preamp.py as follows.
 The core grew from 220.0 um by 252.3 um (55,510 um2) to 244.1 um by 274.8 um
 (67,068 um2), because of the shield tracks and spines. The rule script reads
 3.50 um of LU.b margin (3.66 before) and 0.46 um on the wide-metal spacing
-(0.86 before).
+(0.86 before). The two catch devices of the preamp notes came in after
+these figures were taken. They stand beside the PMOS stealing pair, the
+core is 67,312 um2, and the symmetry bench then read 0.67%, 0.60% and
+1.54% for the three pairs and 0.027, 0.000 and 0.001 fF into inn.
 
 Figures
    The symmetry bench (layout/symmetry.py) sums the capacitors of the Magic
@@ -1295,6 +1453,59 @@ rx100k_500mv --corner NAME --samples 0``).
 No half-bit was lost at any crossing. The one miss is the 100 mV case at
 ff_70c_1v32_wcs, where the lift is 16.4 mV and the raised threshold cuts
 the 100 mV pulses short, the same cause as the schematic's 14.1% below.
+
+With the catch devices, the 1/26 lift, the 0.21 pF hold capacitor and
+the symmetric core, we ran both 100 kb/s chain benches at the seven
+crossings again (same command). Every run printed zero glitches.
+
+.. list-table:: 100 kb/s chain, symmetric drawn core extracted, catch devices
+   :header-rows: 1
+
+   * - Corner
+     - errors
+     - pwd_pct at 100 mV
+     - pwd_pct at 0.5 V
+     - lift_mv
+   * - ss_0c_1v32
+     - 0
+     - 4.61
+     - 4.55
+     - 8.88
+   * - ff_70c_1v08
+     - 0
+     - 2.02
+     - 4.87
+     - 8.49
+   * - ss_0c_1v08_bcs
+     - 0
+     - 3.01
+     - 4.28
+     - 7.22
+   * - ss_70c_1v08_bcs
+     - 0
+     - 1.61
+     - 4.52
+     - 7.50
+   * - ff_70c_1v32_wcs
+     - 0
+     - 8.08
+     - 4.47
+     - 11.2
+   * - sf_27c_1v20
+     - 0
+     - 5.16
+     - 4.12
+     - 8.99
+   * - fs_27c_1v20
+     - 0
+     - 3.44
+     - 5.12
+     - 8.12
+
+The lift now stays between 7.2 and 11.2 mV, and the 100 mV case at
+ff_70c_1v32_wcs reads 8.08% against 12.7% before. Only the 8% stretch row
+pwd_100mv_100k_margin misses there. The list below is from the earlier
+runs.
 
 Rows missed at the crossings:
 

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading it against the
 specification, and a second reading of the plan followed. Neither reading
 simulated anything. A review of the first transistor cut came next, from
-its netlists, benches and waveforms (cases V1 to V6 and W1 to W3). The
+its netlists, benches and waveforms (cases V1 to V6 and W1 to W3). A
+review of the landed netlists, drawn core and waveforms, with runs made as
+a new user would, gave cases P1, E1, L1 to L5, T1 and T2. The
 table keeps each failing case that held, in our own
 words, with the fix that the circuit now carries and the bench or row that
 shows it. Figures at the typical corner are listed under the table and come
@@ -206,6 +208,78 @@ Findings
        so the lift is a ratio of rhigh values. It still follows the PMOS
        corner and temperature, and the ss, bcs crossings stay below 7 mV.
      - quiet_lift_10k, quiet_lift_100k, crossings table
+   * - P1
+     - The reader's whole 100 kb/s frame at 100 mV read 10.75% pulse-width
+       distortion at ff_70c_1v32, every high pulse short, while the
+       pattern segment read 7.38%. The threshold took too large a share of
+       the small swing, since the quiet lift grew to 11.5 mV at the fast,
+       hot corner.
+     - high
+     - Most of the growth was gate current of MP6 into thr, whose channel
+       sat at the supply while MP5-6 emptied the MN3-4 tail. Two catch
+       devices now take IP3's surplus to vss and hold that tail near
+       0.45 V. The lift branch went to 1/26 of the reference, so the lift
+       meets 7 mV at every corner without the leakage.
+     - make pattern record (both ranges, 100 mV and 0.5 V, three corners),
+       pwd rows, detector_steady_margin_10k and _100k, quiet_lift rows,
+       crossings table
+   * - E1
+     - A short dout glitch between two chip centres changed neither the
+       errors nor pwd_pct, and the unmatched edges went uncounted.
+     - medium
+     - The measurement prints glitches, the dout edges from the first
+       expected edge on that match no expected edge. pytest cases hold a
+       0.3 us glitch at 2, an edge in the lead chip at 0 and a garbled
+       file as a failure.
+     - glitch rows on every chain bench (glitches_*, range_quiet_start_glitches,
+       range_return_glitches), tests/test_measure.py
+   * - L1
+     - Both top-source channels used one track order, so the left net lay
+       nearer the devices. top_left_mid_sw carried 62.9 fF and
+       top_right_mid_sw 84.1 fF.
+     - high
+     - The channels that hold a matched pair alternate its order, with the
+       right-hand net outside in half of them.
+     - symmetry bench (layout_top_mismatch, layout_top_sw_mismatch,
+       layout_bottom_mismatch)
+   * - L2
+     - out ran 147 um along the PMOS tail tier to the output clamp and
+       coupled 5.3 fF to pbias, which the other blocks share.
+     - medium
+     - The clamp sits beside the fold devices on their out track. out now
+       couples nothing measurable to pbias.
+     - symmetry bench, chain benches
+   * - L3
+     - The shield spines were 1.2 um stubs, so inn coupled 0.75 fF to out
+       and 2.6 fF each to fast and fast_b.
+     - medium
+     - Every quiet spine runs the full height, with a supply spine on both
+       sides of each input, and fast and fast_b run outermost.
+     - symmetry bench (layout_out_to_inn, layout_fast_to_inn,
+       layout_fast_b_to_inn)
+   * - L4
+     - The dummy left of mn1 copied the cascode's unit, unlike the one on
+       the right. mn5-6 and mp5-6 had the same fault.
+     - medium
+     - Each dummy copies the unit beside it, and two dummies stand where
+       two shapes meet.
+     - DRC and LVS of the drawn core, offset rows
+   * - L5
+     - mirror coupled 22.0 fF to bottom_right and 13.9 fF to bottom_left.
+     - low
+     - The sinks moved so their stubs no longer run side by side, and the
+       mirror spine is shielded.
+     - symmetry bench (layout_bottom_mismatch)
+   * - T1
+     - Raising fast in quiet sent dout to the supply for about 1.2 us, and
+       the edge stepped sig, hold and thr by about 36, 18 and 22 mV.
+     - medium
+     - Paths held one by one showed the pulse comes from the summer mirror
+       recharging, not from the input step. With sig, hold and thr on
+       1 uF dout was still high for 1.1 us. The Schmitt trigger now holds
+       dout low for 5 to 8 us after fast rises. The input step is still
+       there and settles within the hold-off.
+     - quiet_dout_toggle_raised, quiet_dout_toggle_cleared (idle bench)
 
 
 Figures at the typical corner
