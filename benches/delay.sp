@@ -10,7 +10,7 @@ vfast fast_drive 0 {fastlevel*vdd}
 rfast fast_drive fast 10k
 xbias vdd 0 nbias fast fast_b ncasc pbias pcasc uluwa_bias
 xpreamp vdd 0 inp inn out fast fast_b nbias ncasc pbias pcasc uluwa_preamp
-xschmitt vdd 0 out dout fast nbias uluwa_schmitt
+xschmitt vdd 0 out dout fast nbias ncasc uluwa_schmitt
 
 * DOUT LOAD
 * one kit inverter on its own supply, as in the chain

@@ -1,8 +1,9 @@
 schmitt trip points
 vdd vdd 0 {vdd}
 vin in 0 0
-* fast and nbias at vss keep the range hold-off released
-xdut vdd 0 in out 0 0 uluwa_schmitt
+* fast at vss releases the range hold-off. nbias and ncasc at vdd hold the
+* power-up timer at vss, which otherwise floats near mid-supply with no bias.
+xdut vdd 0 in out 0 vdd vdd uluwa_schmitt
 .csparam supply={vdd}
 .control
 set num_threads=1

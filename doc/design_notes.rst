@@ -246,7 +246,185 @@ Power-up with the averager empty
    bring nbias to 0.25 V through the gate load of the long sinks, and ncasc
    follows only after 150 us, so the bleed cannot pull hold below thr
    until then. dout is high from 5 us to 58 us after the ramp starts, and
-   again from 117 us to 141 us while ncasc comes up (tt, 10 kb/s). power_up_dout_10k and power_up_dout_100k stay open.
+   again from 117 us to 141 us while ncasc comes up (tt, 10 kb/s).
+
+   With the range hold-off of the previous note in place, the idle bench
+   gave the figures of the "before" columns below. At tt and 10 kb/s dout
+   was high from 119 us to 135 us after the ramp started, while ncasc rose
+   from 0.07 V to 0.24 V and pbias was still 40 mV to 60 mV above its level.
+   At ss it was high from 131 us to 148 us at 10 kb/s and from 119 us to
+   130 us at 100 kb/s. At ff and at tt, 100 kb/s, it stayed low.
+
+   - Attempt 1, the ramped range lines of the previous note, held dout low
+     at power-up at ff only and stopped the ss run.
+   - Attempt 2, a start-up kick in the bias block. A node, start, rides up
+     with the supply on a 54 fF cmim to vdd. It drives NMOS followers from
+     vdd into nbias and ncasc and NMOS pull-downs from pbias and pcasc, and
+     two master units on nbias discharge it, so the kick ends as nbias
+     nears its level. The first versions pulled pbias down to vss, through
+     two stacked NMOS of l = 4 um or through a switched sink of l = 2 um,
+     and raised the 10 kb/s sleep current at ff_70c_1v32 from 0.282 uA to
+     0.305 uA and 0.351 uA. An off NMOS of 0.15 um width at zero gate-source
+     voltage leaks 1 to 4 nA at ff and 70 C, and every PMOS mirror copies
+     what leaks into the 10 nA pbias branch. The pull-downs now end on
+     nbias, so once start is low every kick device sits with its gate
+     below its source, and the sleep current moved by under 0.3 nA.
+     Followers ended only by a cascoded sense on ncasc took nbias to 0.43 V
+     at tt, and a sense device of l = 10 um ended the kick 40 mV to 53 mV
+     short of nbias's level at the three corners. With two master units,
+     5 us after the ramp nbias sits 21 mV above, 4 mV below and 27 mV above
+     its level (tt, ss, ff), pbias 40 mV to 64 mV below its level, and ncasc
+     up to 0.22 V above it. dout still went high after the ramp, until
+     14.1 us after the ramp started at tt in both ranges, 30.8 us at ss
+     (10 kb/s) and 15.8 us at ff (100 kb/s). At 10 kb/s hold rises to
+     0.14 V (tt) and 0.16 V (ss) during the ramp, the 30 nA bleed takes it
+     below thr only at 12.9 us and 27.6 us, and out then needs a few
+     microseconds to come down from the supply. The kick alone does not
+     clear the rows.
+   - Attempt 3, a power-up timer in the Schmitt trigger, without the kick.
+     A node, wake, rides up with the supply on a cmim to vdd and holds
+     ready low in both ranges. ready is now the NOR of wake and of fast and
+     settle together. One bias unit under an ncasc cascode discharges
+     wake, so the timer starts only once nbias and ncasc carry current, and
+     the Schmitt gained the pin ncasc. With 54 fF both rows held at the
+     three corners. ready rose 136 us, 164 us and 65 us after the ramp
+     started at 10 kb/s (tt, ss, ff), and 136 us, 163 us and 61 us at
+     100 kb/s. At tt and 10 kb/s out still sat at 0.53 V, inside the
+     hysteresis, when ready rose, and the start-up time followed the
+     reference's charge of nbias.
+   - Attempt 4, both, with 0.29 pF on wake (14 um by 14 um). The kick
+     brings the lines up within the ramp, the timer starts with them, and
+     ready rises 32 us to 37 us after the ramp ends. out is below 0.3 V at
+     least 15 us before that (ss, 10 kb/s, the latest case). This is in the
+     design.
+
+   Once start and wake are at vss, every kick device has its gate below
+   its source and the timer's unit has no drain voltage, so neither adds
+   current, and the quiet lift and the range toggles are unchanged. The
+   figures below come from
+   ``signoff sim signoff/uluwa.toml idle --corner NAME --out FOLDER`` on the
+   tree before the change (commit e419e4a) and after attempt 4, extracted
+   core.
+
+   .. list-table:: Idle bench before and after attempt 4, extracted core
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss before
+        - ss after
+        - ff before
+        - ff after
+      * - dout_power_up_10k_mv
+        - 1200
+        - 0.0007
+        - 1080
+        - 0.0007
+        - 0.0044
+        - 0.0044
+      * - dout_power_up_100k_mv
+        - 0.0007
+        - 0.0007
+        - 1080
+        - 0.0007
+        - 0.0044
+        - 0.0044
+      * - dout_fast_raised_mv
+        - 0.0027
+        - 0.0021
+        - 0.0041
+        - 0.0038
+        - 0.0049
+        - 0.0044
+      * - dout_fast_cleared_mv
+        - 0.0002
+        - 0.0002
+        - 0.00002
+        - 0.00002
+        - 0.0046
+        - 0.0049
+      * - idd_10k_ua
+        - 0.2285
+        - 0.2283
+        - 0.2326
+        - 0.2325
+        - 0.2825
+        - 0.2826
+      * - idd_100k_ua
+        - 1.872
+        - 1.870
+        - 1.811
+        - 1.809
+        - 2.376
+        - 2.373
+      * - thr_hold_10k_mv
+        - 7.86
+        - 7.85
+        - 8.37
+        - 8.36
+        - 7.51
+        - 7.50
+
+   We take the start-up time from the end of the supply ramp to the rise
+   of ready, after which dout follows out. Scratch copies of the idle
+   deck's power-up with the coil driven at 100 mV peak checked what dout
+   does then, taking each dout pulse against the length of its chip. At
+   10 kb/s every chip of 50 us from 40 us after the ramp was followed,
+   within +4% to -3%, at the three corners, and with the carrier on from
+   the end of the ramp (tt) dout rose 0.24 us after ready. At 100 kb/s the ramp lifts thr to about 0.2 V on its small
+   capacitor, and thr comes down with the averager's time constant. Chips
+   of 5 us from 40 us after the ramp were missed up to the third (tt) and
+   the fifth (ss), then came out short, and were within 10% from the 13th
+   (tt), 18th (ss) and 5th (ff) chip on. The 26-bit preamble from quiet
+   covers this.
+
+   .. list-table:: Start-up after a 10 us ramp, extracted core
+      :header-rows: 1
+
+      * - Corner
+        - ready, 10 kb/s
+        - ready, 100 kb/s
+        - first 100 mV chip followed, 100 kb/s
+      * - tt_27c_1v20
+        - 31.9 us
+        - 34.2 us
+        - 70 us
+      * - ss_0c_1v08
+        - 36.9 us
+        - 35.8 us
+        - 90 us
+      * - ff_70c_1v32
+        - 35.2 us
+        - 35.7 us
+        - 40 us
+
+   At the seven crossings (``signoff sim
+   signoff/crossings/uluwa_crossings.toml idle --corner NAME``) both
+   power-up rows held and ready rose 30 us to 40 us after the ramp. The run
+   at ss_0c_1v08_bcs now completes, with the change and without it, where
+   it gave 1081 mV in both ranges. quiet_lift_10k reads 6.98 mV there
+   against 7 mV, the same with and without the change.
+
+   The kick takes its drive from the ramp through 54 fF, so it fades as the
+   ramp slows, and the timer then waits for the reference. In scratch runs
+   with a 100 us ramp, start reached only 0.04 V to 0.20 V, ready rose
+   73 us (tt) and 95 us (ss) after the ramp at 10 kb/s and 25 us after it
+   at ff, 100 kb/s, and dout stayed low after the ramp. With a 1 ms ramp
+   the timer ran out during the ramp, and dout followed out to the supply
+   while the supply was between 0.30 V and 0.45 V (tt) and 0.41 V and
+   0.49 V (ss). No row reads dout during the ramp.
+
+   With ``signoff sim signoff/uluwa.toml BENCH --corner tt_27c_1v20``
+   (extracted core), rx100k_100mv lost no half-bit with pwd_pct 4.27%
+   (4.28% before),
+   range_quiet_start lost none with 6.12% (6.10% before), and range_return
+   lost none with 3.37% (3.37% before). The schmitt bench gives the same
+   hysteresis as before at the three corners, gm_dev_10k_pct moves from
+   7.762% to 7.755% and delay_10k_us from 3.650 us to 3.655 us (tt). The
+   schmitt bench and the model's Schmitt deck now tie nbias and ncasc to
+   vdd. With no bias, wake floated near 0.62 V at ss, held ready at
+   0.96 V and raised the hysteresis at 1.32 V from 194 mV to 197 mV.
 
 Density scaling rejected
    We tried scaling the master's density tenfold instead of switching sections.
@@ -1592,6 +1770,9 @@ Power-up transient stopped at ss_0c_1v08_bcs
    and the sign-off tool voided the whole idle run at that crossing. The
    figures in the table for that corner are read from its log, and the
    10 kb/s power-up figure is missing.
+   On the present tree the run completes at that crossing, and with the
+   power-up timer both power-up rows hold there (see Power-up with the
+   averager empty).
 
 Mismatch
    The offset bench now holds one bias, preamp and Schmitt load, and an

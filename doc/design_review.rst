@@ -187,9 +187,8 @@ Findings
        in its drain path. The lines now settle within 5 mV in 17 to 68 us
        and the lift holds, but dout still pulses high for about 1 us as the
        sections turn on faster than the summer mirror follows, and at
-       power-up while the reference charges nbias. A ramp on the range
-       lines cleared the toggle pulse at tt and ff but stopped the ss run,
-       and is not in the design (design notes).
+       power-up while the reference charges nbias. Cases T1 and T2 below
+       take up both pulses.
      - quiet_dout_toggle_raised, quiet_dout_toggle_cleared,
        power_up_dout_10k, power_up_dout_100k (idle bench)
    * - W2
@@ -280,6 +279,18 @@ Findings
        dout low for 5 to 8 us after fast rises. The input step is still
        there and settles within the hold-off.
      - quiet_dout_toggle_raised, quiet_dout_toggle_cleared (idle bench)
+   * - T2
+     - After the supply ramp dout went high at 10 kb/s at every corner, and
+       at 100 kb/s at ss, because the 50 nA reference needs about 100 us to
+       bring nbias up and the bleed pulls hold below thr only then.
+     - medium
+     - A start-up kick in the bias block drives nbias, ncasc, pbias and
+       pcasc while a node charged by the supply ramp stays high, and two
+       master units end it as nbias arrives. A power-up timer in the
+       Schmitt trigger, discharged by one cascoded bias unit, holds dout
+       low until about 30 us after the bias is up. dout may follow the
+       carrier 32 to 37 us after the end of a 10 us ramp.
+     - power_up_dout_10k, power_up_dout_100k (idle bench)
 
 
 Figures at the typical corner

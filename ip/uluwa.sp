@@ -6,7 +6,7 @@ xbias vdd vss iref fast fast_b ncasc pbias pcasc uluwa_bias
 xdetector vdd vss rf_in hold fast fast_b iref ncasc pbias pcasc uluwa_detector
 xaverager vdd vss hold sig thr park fast fast_b iref ncasc pbias pcasc uluwa_averager
 xpreamp vdd vss sig thr out fast fast_b iref ncasc pbias pcasc uluwa_preamp
-xschmitt vdd vss out dout fast iref uluwa_schmitt
+xschmitt vdd vss out dout fast iref ncasc uluwa_schmitt
 
 * ESTIMATED WIRE LOADS
 * Routing estimates for the floorplan of the macro, about 0.1 fF/um. They go

@@ -29,6 +29,24 @@ xpcsink pcasc nbias vss vss sg13_lv_nmos w=0.6u l=80u ng=4
 xpcdiode pcasc pcasc pchigh vdd sg13_lv_pmos w=4u l=1.25u ng=4
 xpcfoot pchigh pchigh vdd vdd sg13_lv_pmos w=2u l=5u ng=4
 
+* START-UP
+* On the 50 nA reference alone nbias takes about 100 us to charge its gates
+* and ncasc follows 50 us later. start rides up with the supply on its
+* capacitor and turns the kick devices on, and two master units discharge
+* it as nbias reaches its level. The pull-downs end on nbias, not vss, so
+* that every kick device sits with its gate below its source once start is
+* low. A 0.15 um NMOS at zero gate-source voltage leaks 1 to 4 nA at ff and
+* 70 C, against the 10 nA of the pbias branch.
+xstartcap start vdd cap_cmim w=6u l=6u
+* followers from vdd
+xkicknbias vdd start nbias vss sg13_lv_nmos w=0.15u l=4u
+xkickncasc vdd start ncasc vss sg13_lv_nmos w=0.15u l=4u
+* PMOS lines pulled down into nbias
+xkickpbias pbias start nbias vss sg13_lv_nmos w=0.15u l=4u
+xkickpcasc pcasc start nbias vss sg13_lv_nmos w=0.15u l=4u
+* master units, so the kick ends near nbias's level at every corner
+xstartsense start nbias vss vss sg13_lv_nmos w=0.3u l=80u ng=2
+
 * RANGE LOGIC
 xinvp fast_b fast vdd vdd sg13_lv_pmos w=0.3u l=1u
 xinvn fast_b fast vss vss sg13_lv_nmos w=0.3u l=1u

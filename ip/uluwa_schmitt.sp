@@ -1,4 +1,4 @@
-.subckt uluwa_schmitt vdd vss in out fast nbias
+.subckt uluwa_schmitt vdd vss in out fast nbias ncasc
 * INPUT STACKS
 * short enough to keep the gate load near 20 fF on the preamp's high-impedance output
 xmp1 p1 in vdd vdd sg13_lv_pmos w=0.3u l=1u
@@ -37,10 +37,22 @@ xsettleswitch settle fast settlefoot vss sg13_lv_nmos w=0.15u l=0.13u
 xsettlesink settlefoot nbias vss vss sg13_lv_nmos w=0.15u l=80u
 xsettlecap settle vss cap_cmim w=6u l=6u
 
+* POWER-UP TIMER
+* wake rides up with the supply on its capacitor and holds ready low in both
+* ranges. One cascoded bias unit discharges it, so the timer starts only
+* once nbias and ncasc, the last line up, carry current. On 0.29 pF it then
+* lasts about 30 us, which covers hold falling below thr and out coming
+* down at 10 kb/s.
+xwakecap wake vdd cap_cmim w=14u l=14u
+xwakecasc wake ncasc wakefoot vss sg13_lv_nmos w=0.15u l=10u
+xwakesink wakefoot nbias vss vss sg13_lv_nmos w=0.15u l=80u
+
 * READY GATE
-* NAND of fast and settle
-xreadyp1 ready fast vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xreadyp2 ready settle vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+* low while wake is high, or while fast and settle are both high
+xreadyp3 readytop wake vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xreadyp1 ready fast readytop vdd sg13_lv_pmos w=0.3u l=0.5u
+xreadyp2 ready settle readytop vdd sg13_lv_pmos w=0.3u l=0.5u
 xreadyn1 ready fast readymid vss sg13_lv_nmos w=0.15u l=0.13u
 xreadyn2 readymid settle vss vss sg13_lv_nmos w=0.15u l=0.13u
+xreadyn3 ready wake vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends

@@ -336,7 +336,7 @@ echo "offset = $&offset"
 def slicer_deck(site, level, common_mode, rate):
     """Free output into the Schmitt trigger: gain, swing, and ideal steps of fixed overdrive."""
     free = preamp_fixture(site, level, common_mode,
-                          "xschmitt vdd 0 out dout fast nbias uluwa_schmitt\n"
+                          "xschmitt vdd 0 out dout fast nbias ncasc uluwa_schmitt\n"
                           "vloadsupply loadsupply 0 {vdd}\nxload load dout loadsupply 0 sg13g2_inv_1")
     half = 0.5 / rate
     first, second, stop = half, 3 * half, 5 * half
@@ -383,7 +383,7 @@ echo "gain = $&gain"
 def noise_deck(site, level, common_mode, offset, conductance):
     # A G element holds out near mid-supply, since it adds no noise of its own.
     held = preamp_fixture(site, level, common_mode,
-                          f"xschmitt vdd 0 out dout fast nbias uluwa_schmitt\nvmiddle middle 0 {{vdd/2}}\n"
+                          f"xschmitt vdd 0 out dout fast nbias ncasc uluwa_schmitt\nvmiddle middle 0 {{vdd/2}}\n"
                           f"ghold out middle out middle {conductance:.6g}")
     return f"""model fit, preamp input noise
 {held}vdiff vd 0 dc {-offset:.9g} ac 1
@@ -405,7 +405,7 @@ def schmitt_deck(site):
     return f"""model fit, schmitt trip points
 {cell_includes(site)}vdd vdd 0 {{vdd}}
 vin in 0 0
-xdut vdd 0 in out 0 0 uluwa_schmitt
+xdut vdd 0 in out 0 vdd vdd uluwa_schmitt
 .csparam supply={{vdd}}
 .control
 set num_threads=1
