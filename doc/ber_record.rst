@@ -29,7 +29,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1071
+     - 1181
      - 20281
    * - tt_27c_1v20
      - 10k
@@ -38,7 +38,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1071
+     - 1181
      - 20286
    * - tt_27c_1v20
      - 10k
@@ -47,16 +47,16 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1071
+     - 1181
      - 20291
    * - tt_27c_1v20
      - 10k
      - 35
      - 2000
-     - 1941
-     - 1941
-     - 0.9705
-     - 1071
+     - 2000
+     - 2000
+     - 1
+     - 1181
      - 20296
    * - tt_27c_1v20
      - 10k
@@ -65,7 +65,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1071
+     - 1181
      - 20301
    * - tt_27c_1v20
      - 10k
@@ -74,7 +74,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1071
+     - 1181
      - 20311
    * - tt_27c_1v20
      - 10k
@@ -83,7 +83,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1071
+     - 1181
      - 20331
    * - tt_27c_1v20
      - 10k
@@ -92,7 +92,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1071
+     - 1181
      - 20361
    * - tt_27c_1v20
      - 10k
@@ -101,7 +101,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1071
+     - 1181
      - 20461
    * - tt_27c_1v20
      - 10k
@@ -110,7 +110,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1071
+     - 1181
      - 20761
    * - tt_27c_1v20
      - 100k
@@ -119,7 +119,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 844.8
+     - 861.4
      - 20281
    * - tt_27c_1v20
      - 100k
@@ -128,7 +128,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 844.8
+     - 861.4
      - 20286
    * - tt_27c_1v20
      - 100k
@@ -137,16 +137,16 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 844.8
+     - 861.4
      - 20291
    * - tt_27c_1v20
      - 100k
      - 35
      - 2000
-     - 1472
-     - 1472
-     - 0.736
-     - 844.8
+     - 1985
+     - 1985
+     - 0.9925
+     - 861.4
      - 20296
    * - tt_27c_1v20
      - 100k
@@ -155,7 +155,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 844.8
+     - 861.4
      - 20301
    * - tt_27c_1v20
      - 100k
@@ -164,7 +164,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 844.8
+     - 861.4
      - 20311
    * - tt_27c_1v20
      - 100k
@@ -173,7 +173,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 844.8
+     - 861.4
      - 20331
    * - tt_27c_1v20
      - 100k
@@ -182,7 +182,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 844.8
+     - 861.4
      - 20361
    * - tt_27c_1v20
      - 100k
@@ -191,7 +191,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 844.8
+     - 861.4
      - 20461
    * - tt_27c_1v20
      - 100k
@@ -200,7 +200,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 844.8
+     - 861.4
      - 20761
    * - ss_0c_1v08
      - 10k
@@ -209,7 +209,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1108
+     - 1077
      - 20281
    * - ss_0c_1v08
      - 10k
@@ -218,7 +218,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1108
+     - 1077
      - 20286
    * - ss_0c_1v08
      - 10k
@@ -227,16 +227,16 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1108
+     - 1077
      - 20291
    * - ss_0c_1v08
      - 10k
      - 35
      - 2000
-     - 0
-     - 0
-     - 0
-     - 1108
+     - 1762
+     - 1762
+     - 0.881
+     - 1077
      - 20296
    * - ss_0c_1v08
      - 10k
@@ -245,7 +245,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1108
+     - 1077
      - 20301
    * - ss_0c_1v08
      - 10k
@@ -254,7 +254,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1108
+     - 1077
      - 20311
    * - ss_0c_1v08
      - 10k
@@ -263,7 +263,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1108
+     - 1077
      - 20331
    * - ss_0c_1v08
      - 10k
@@ -272,7 +272,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1108
+     - 1077
      - 20361
    * - ss_0c_1v08
      - 10k
@@ -281,7 +281,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1108
+     - 1077
      - 20461
    * - ss_0c_1v08
      - 10k
@@ -290,7 +290,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1108
+     - 1077
      - 20761
    * - ss_0c_1v08
      - 100k
@@ -299,7 +299,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 792.7
+     - 810.2
      - 20281
    * - ss_0c_1v08
      - 100k
@@ -308,25 +308,25 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 792.7
+     - 810.2
      - 20286
    * - ss_0c_1v08
      - 100k
      - 30
      - 2000
-     - 1472
-     - 1472
-     - 0.736
-     - 792.7
+     - 2000
+     - 2000
+     - 1
+     - 810.2
      - 20291
    * - ss_0c_1v08
      - 100k
      - 35
      - 2000
-     - 0
-     - 0
-     - 0
-     - 792.7
+     - 2000
+     - 2000
+     - 1
+     - 810.2
      - 20296
    * - ss_0c_1v08
      - 100k
@@ -335,7 +335,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 792.7
+     - 810.2
      - 20301
    * - ss_0c_1v08
      - 100k
@@ -344,7 +344,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 792.7
+     - 810.2
      - 20311
    * - ss_0c_1v08
      - 100k
@@ -353,7 +353,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 792.7
+     - 810.2
      - 20331
    * - ss_0c_1v08
      - 100k
@@ -362,7 +362,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 792.7
+     - 810.2
      - 20361
    * - ss_0c_1v08
      - 100k
@@ -371,7 +371,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 792.7
+     - 810.2
      - 20461
    * - ss_0c_1v08
      - 100k
@@ -380,7 +380,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 792.7
+     - 810.2
      - 20761
    * - ff_70c_1v32
      - 10k
@@ -389,7 +389,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1170
+     - 1298
      - 20281
    * - ff_70c_1v32
      - 10k
@@ -398,7 +398,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1170
+     - 1298
      - 20286
    * - ff_70c_1v32
      - 10k
@@ -407,7 +407,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1170
+     - 1298
      - 20291
    * - ff_70c_1v32
      - 10k
@@ -416,7 +416,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1170
+     - 1298
      - 20296
    * - ff_70c_1v32
      - 10k
@@ -425,16 +425,16 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 1170
+     - 1298
      - 20301
    * - ff_70c_1v32
      - 10k
      - 50
      - 2000
-     - 49
-     - 49
-     - 0.0245
-     - 1170
+     - 0
+     - 0
+     - 0
+     - 1298
      - 20311
    * - ff_70c_1v32
      - 10k
@@ -443,7 +443,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1170
+     - 1298
      - 20331
    * - ff_70c_1v32
      - 10k
@@ -452,7 +452,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1170
+     - 1298
      - 20361
    * - ff_70c_1v32
      - 10k
@@ -461,7 +461,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1170
+     - 1298
      - 20461
    * - ff_70c_1v32
      - 10k
@@ -470,7 +470,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 1170
+     - 1298
      - 20761
    * - ff_70c_1v32
      - 100k
@@ -479,7 +479,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 885.8
+     - 899.8
      - 20281
    * - ff_70c_1v32
      - 100k
@@ -488,7 +488,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 885.8
+     - 899.8
      - 20286
    * - ff_70c_1v32
      - 100k
@@ -497,7 +497,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 885.8
+     - 899.8
      - 20291
    * - ff_70c_1v32
      - 100k
@@ -506,25 +506,25 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 2000
      - 2000
      - 1
-     - 885.8
+     - 899.8
      - 20296
    * - ff_70c_1v32
      - 100k
      - 40
      - 2000
-     - 2000
-     - 2000
-     - 1
-     - 885.8
+     - 1588
+     - 1588
+     - 0.794
+     - 899.8
      - 20301
    * - ff_70c_1v32
      - 100k
      - 50
      - 2000
-     - 2
-     - 2
-     - 0.001
-     - 885.8
+     - 0
+     - 0
+     - 0
+     - 899.8
      - 20311
    * - ff_70c_1v32
      - 100k
@@ -533,7 +533,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 885.8
+     - 899.8
      - 20331
    * - ff_70c_1v32
      - 100k
@@ -542,7 +542,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 885.8
+     - 899.8
      - 20361
    * - ff_70c_1v32
      - 100k
@@ -551,7 +551,7 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 885.8
+     - 899.8
      - 20461
    * - ff_70c_1v32
      - 100k
@@ -560,5 +560,5 @@ injected as a seeded ``trrandom`` source. Failures are listed as they came.
      - 0
      - 0
      - 0
-     - 885.8
+     - 899.8
      - 20761

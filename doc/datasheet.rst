@@ -40,7 +40,8 @@ Pins
    * - dout
      - out
      - CMOS, one kit inverter load
-     - high while the carrier is on, low in quiet
+     - high while the carrier is on, low in quiet, held low after power-up
+       and for 5 to 8 us after fast rises
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
@@ -104,10 +105,8 @@ item stands open (frame_pwd).
 Characteristics
 ---------------
 
-Figures marked CI come from the clean-clone runs of commits 03c432a,
-5dc07e9 and f6555d1, which gave the same figures. Where
-a figure has three values they are tt_27c_1v20, ss_0c_1v08 and
-ff_70c_1v32.
+Figures marked CI come from the clean-clone run of commit f0f3760. Where a
+figure has three values they are tt_27c_1v20, ss_0c_1v08 and ff_70c_1v32.
 
 .. list-table::
    :header-rows: 1
@@ -126,58 +125,76 @@ ff_70c_1v32.
      - 100 mV peak
      - CI, chain benches, extracted core
    * - 50 mV peak, half-bits lost
-     - 0, 0, 3
-     - 0, 0, 4
+     - 0, 0, 0
+     - 0, 0, 1
      - CI, stretch rows, extracted core
    * - Least peak with no bit lost in 2000
-     - 40, 35, 70 mV
-     - 40, 35, 70 mV
+     - 40, 40, 50 mV
+     - 40, 40, 50 mV
      - make ber, model
    * - Supply current in quiet, 1.2 V, 27 C, reference excluded
-     - 0.223 uA
-     - 1.82 uA
+     - 0.228 uA
+     - 1.87 uA
      - CI, idle bench, extracted core
    * - Decision delay of preamp and Schmitt, 20 mV step, mean of rise and fall
-     - 4.31, 3.51, 5.40 us
-     - 1.01, 0.887, 1.16 us
+     - 3.65, 2.99, 4.56 us
+     - 0.878, 0.781, 1.00 us
      - CI, delay bench, extracted core
    * - Spread of that delay from 0.1 V to VDD - 0.1 V common mode
-     - 0.52, 0.68, 0.80 us
-     - 0.092, **0.101**, 0.082 us
+     - 0.454, 0.536, 0.632 us
+     - 0.074, 0.093, 0.079 us
      - CI, delay bench, extracted core
    * - Rise minus fall decision delay
-     - 1.00, 1.18, 1.34 us
-     - 0.007, 0.049, 0.028 us
+     - 0.85, 0.98, 1.14 us
+     - 0.045, 0.067, 0.070 us
      - CI, delay bench, extracted core
    * - Decision delay of the whole chain, envelope edge to dout, 100 mV, tt
-     - 4.33 us (model 4.36 us)
-     - 1.43 us (model 1.34 us)
+     - 3.71 us (model 3.77 us)
+     - 1.32 us (model 1.17 us)
      - CI, model bench, extracted core and model
    * - Pulse-width distortion, worst of 100 mV and 0.5 V
-     - 4.52, 8.43, 2.77% of a half-bit
-     - 6.06, 7.25, 7.38% of a half-bit
+     - 3.17, 5.29, 1.88% of a half-bit
+     - 4.59, 4.51, 5.50% of a half-bit
      - CI, chain benches, extracted core
-   * - Preamp offset, mean ± 3 sigma, 30 samples, worst common mode, tt
-     - -5.84 to 7.43 mV
-     - -4.02 to 4.56 mV
+   * - Preamp offset, mean ± 3 sigma, 30 samples, all three common modes, tt
+     - -5.09 to 6.49 mV
+     - -3.44 to 3.69 mV
      - CI, offset bench, extracted core
    * - Input-stage gm deviation from 0.1 V to VDD - 0.1 V
-     - 7.76, 8.91, 11.7%
-     - 5.99, 11.0, 8.51%
+     - 7.75, 8.91, 11.6%
+     - 5.97, 11.0, 8.54%
      - CI, gm bench, extracted core
    * - Input-stage gm at the common mode of the 100 mV runs (about 38 mV), tt
      - 591 nS
      - 4.30 uS
      - CI, model bench fit, extracted core
    * - Preamp input noise over the model's bandwidth (estimate from .noise)
-     - 1.07, 1.11, 1.17 mV rms
-     - 0.84, 0.79, 0.89 mV rms
+     - 1.18, 1.08, 1.30 mV rms
+     - 0.86, 0.81, 0.90 mV rms
      - CI, model bench, extracted core
 
 The plan aimed at a decision delay of 2 us and 0.2 us. The core reaches
-about twice that at 10 kb/s and five times at 100 kb/s, and the pulse-width
-rows hold with it. The 100 kb/s spread at ss_0c_1v08 misses its 0.1 us bound
-by 0.7 ns and stands open.
+about twice that at 10 kb/s and four to five times at 100 kb/s, and the
+pulse-width rows hold with it.
+
+Start-up and range change
+-------------------------
+
+A start-up kick in the bias block brings the bias lines up within the
+supply ramp, and a timer in the Schmitt trigger holds dout low until about
+30 us after the bias is up. After a 10 us supply ramp dout may follow the
+carrier 31.9, 36.9 and 35.2 us after the ramp ends at 10 kb/s, and 34.2,
+35.8 and 35.7 us at 100 kb/s. These come from the power-up runs of the idle
+bench while the circuit was designed (extracted core, design notes,
+"Power-up with the averager empty"), and the rows power_up_dout_10k and
+power_up_dout_100k of the CI run hold dout below 0.005 mV after the ramp.
+At 100 kb/s the ramp lifts thr to about 0.2 V, so a reader that starts
+right after power-up must send the 26-bit preamble.
+
+When fast rises, dout is held low for 5.3, 6.6 and 8.2 us (ss, tt, ff),
+while the summer mirror follows the tenfold bias. Clearing fast needs no
+hold-off. Both toggles hold dout low in quiet in the CI run
+(quiet_dout_toggle_raised and quiet_dout_toggle_cleared).
 
 Sleep current
 -------------
@@ -193,14 +210,14 @@ operating point and averages the supply current from 100 us to 200 us.
      - 10 kb/s
      - 100 kb/s
    * - tt_27c_1v20
-     - 0.223 uA
-     - 1.82 uA
+     - 0.228 uA
+     - 1.87 uA
    * - ss_0c_1v08
-     - 0.227 uA
-     - 1.76 uA
+     - 0.233 uA
+     - 1.81 uA
    * - ff_70c_1v32
-     - 0.268 uA
-     - 2.22 uA
+     - 0.283 uA
+     - 2.37 uA
 
 At 1.2 V the 10 kb/s range draws 0.27 uW, the 100 kb/s range 2.2 uW, and
 the 50 nA reference adds 60 nW.
@@ -208,10 +225,10 @@ the 50 nA reference adds 60 nW.
 Area
 ----
 
-- Drawn preamp core: 244.1 um by 274.8 um, 67,068 um2 (the GDS of
+- Drawn preamp core: 244.1 um by 275.8 um, 67,312 um2 (the GDS of
   ``make layout``), against the plan's 0.01 mm2.
 - Whole macro, an estimate from device areas rather than a layout: 0.105
-  mm2. The other blocks' devices take 19,120 um2 (gate with source and drain
+  mm2. The other blocks' devices take 18,876 um2 (gate with source and drain
   strips, cmim plates, rhigh bodies), doubled for spacing and wiring, plus
   the drawn core (``python3 doc/plots/macro_area.py``). Most of it is the
   averager's 14 pF parked capacitor and its two resistor strings.

@@ -1032,7 +1032,7 @@ The core grew from 220.0 um by 252.3 um (55,510 um2) to 244.1 um by 274.8 um
 3.50 um of LU.b margin (3.66 before) and 0.46 um on the wide-metal spacing
 (0.86 before). The two catch devices of the preamp notes came in after
 these figures were taken. They stand beside the PMOS stealing pair, the
-core is 67,312 um2, and the symmetry bench then read 0.67%, 0.60% and
+core is 244.1 um by 275.8 um (67,312 um2), and the symmetry bench then read 0.67%, 0.60% and
 1.54% for the three pairs and 0.027, 0.000 and 0.001 fF into inn.
 
 Figures
@@ -1861,8 +1861,17 @@ Delay spread first defined over both edges
    2.1 us. The difference moves no edge as the field strength changes, and
    the chain's pulse-width rows carry it already, so the spread is now taken
    for each edge across common mode and the larger counts. The difference is
-   printed on its own as delay_skew. delay_spread_100k still reads 0.1007 us
-   at ss_0c_1v08 against its 0.1 us bound and is listed.
+   printed on its own as delay_skew. delay_spread_100k then read 0.1007 us
+   at ss_0c_1v08 against its 0.1 us bound.
+
+Delay spread after the symmetric core
+   No change was aimed at the spread itself. With the symmetric drawn core,
+   whose output clamp now sits beside the fold devices on a short out
+   track, and the catch devices, the delay bench gave a 100 kb/s spread of
+   0.074, 0.093 and 0.079 us (tt, ss, ff) and mean delays of 0.88, 0.78
+   and 1.00 us, against 1.01, 0.89 and 1.16 us before (CI run of f0f3760,
+   extracted core). out lost 8 fF and no longer couples to pbias, which
+   we take as the main cause, but we did not separate the two changes.
 
 Envelope model
 --------------
@@ -1910,14 +1919,26 @@ OpenVAF names
    parameter cannot be set on an instance in ngspice, so the coil's
    amplitude is declared as an instance parameter.
 
+Model delay after the circuit changes
+   With the catch devices, the 0.21 pF hold capacitor, the hold-offs and
+   the symmetric core, delay_error_pct rose from 6.9% to 11.3% at
+   tt_27c_1v20 (CI run of f0f3760). The model gives 3.77 us and 1.17 us
+   against the transistors' 3.71 us and 1.32 us, so the 100 kb/s range
+   carries the error. model_delay still holds within its 15%. We have not
+   looked into which change moved it.
+
 Bit-error record
    make ber ran the model at the three corners over 2000 random bits a
    range (doc/ber_record.rst). The errors come in over a few mV, since the
    estimated input noise, 0.8 to 1.2 mV rms over the model's bandwidth, is
-   small against the doubler's offset at small carriers. No bit was lost from
+   small against the doubler's offset at small carriers. On the tree before
+   the catch devices and the smaller hold capacitor, no bit was lost from
    40 mV up at tt_27c_1v20, from 35 mV up at ss_0c_1v08, and from 70 mV up
    at ff_70c_1v32, where 50 mV lost 49 bits at 10 kb/s and 2 at 100 kb/s.
-   The ff transistor runs at 50 mV lose half-bits as well (stretch_50mv).
+   On the present tree (commit f0f3760's circuit) no bit is lost from 40 mV
+   up at tt and ss and from 50 mV up at ff, in both ranges. The ff
+   transistor run at 50 mV and 100 kb/s still loses one half-bit
+   (stretch_50mv).
 
 Wake frame
 ----------

@@ -36,67 +36,100 @@ How we read the figures
 Summary
 -------
 
-================  ===========  ===========  ===============  ==========  ========  =======  ===============  ==========================================================
-Bench             Corner       Amplitude    Half-bit errors  Bit errors  Glitches  pwd_pct  Pattern pwd_pct  CPU time
-================  ===========  ===========  ===============  ==========  ========  =======  ===============  ==========================================================
-frame_10k_100mv   tt_27c_1v20  not printed  run failed                                                       unreadable (build/pattern/frame_10k_100mv.tt_27c_1v20.cpu)
-frame_10k_100mv   ss_0c_1v08   not printed  run failed                                                       unreadable (build/pattern/frame_10k_100mv.ss_0c_1v08.cpu)
-frame_10k_100mv   ff_70c_1v32  not printed  run failed                                                       unreadable (build/pattern/frame_10k_100mv.ff_70c_1v32.cpu)
-frame_100k_100mv  tt_27c_1v20  97.8 mV      0                0           0         22.806   5.993            7.1 min
-frame_100k_100mv  ss_0c_1v08   97.7 mV      0                0           0         22.212   5.139            7.1 min
-frame_100k_100mv  ff_70c_1v32  98.4 mV      0                0           0         17.589   8.134            7.1 min
-frame_10k_500mv   tt_27c_1v20  515.6 mV     0                0           0         16.135   3.185            42.6 min
-frame_10k_500mv   ss_0c_1v08   not printed  run failed                                                       unreadable (build/pattern/frame_10k_500mv.ss_0c_1v08.cpu)
-frame_10k_500mv   ff_70c_1v32  516.6 mV     0                0           0         8.029    1.622            42.9 min
-frame_100k_500mv  tt_27c_1v20  513.6 mV     0                0           0         31.612   6.544            7.5 min
-frame_100k_500mv  ss_0c_1v08   514.0 mV     0                0           0         35.760   8.335            7.6 min
-frame_100k_500mv  ff_70c_1v32  514.3 mV     0                0           0         27.992   5.408            7.3 min
-================  ===========  ===========  ===============  ==========  ========  =======  ===============  ==========================================================
+================  ===========  =========  ===============  ==========  ========  =======  ===============  ========
+Bench             Corner       Amplitude  Half-bit errors  Bit errors  Glitches  pwd_pct  Pattern pwd_pct  CPU time
+================  ===========  =========  ===============  ==========  ========  =======  ===============  ========
+frame_10k_100mv   tt_27c_1v20  98.0 mV    0                0           0         8.722    0.673            40.9 min
+frame_10k_100mv   ss_0c_1v08   98.0 mV    0                0           0         8.165    0.417            40.7 min
+frame_10k_100mv   ff_70c_1v32  98.1 mV    0                0           0         6.271    2.769            42.0 min
+frame_100k_100mv  tt_27c_1v20  97.8 mV    0                0           0         22.806   5.993            7.1 min
+frame_100k_100mv  ss_0c_1v08   97.7 mV    0                0           0         22.212   5.139            7.1 min
+frame_100k_100mv  ff_70c_1v32  98.4 mV    0                0           0         17.589   8.134            7.1 min
+frame_10k_500mv   tt_27c_1v20  515.6 mV   0                0           0         16.135   3.185            42.6 min
+frame_10k_500mv   ss_0c_1v08   514.3 mV   0                0           0         20.985   5.386            42.9 min
+frame_10k_500mv   ff_70c_1v32  516.6 mV   0                0           0         8.029    1.622            42.9 min
+frame_100k_500mv  tt_27c_1v20  513.6 mV   0                0           0         31.612   6.544            7.5 min
+frame_100k_500mv  ss_0c_1v08   514.0 mV   0                0           0         35.760   8.335            7.6 min
+frame_100k_500mv  ff_70c_1v32  514.3 mV   0                0           0         27.992   5.408            7.3 min
+================  ===========  =========  ===============  ==========  ========  =======  ===============  ========
 
 frame_10k_100mv at tt_27c_1v20
 ------------------------------
 
-=========================  ==============================================================================================================================================
-Figure                     Value
-=========================  ==============================================================================================================================================
-Corner                     tt_27c_1v20
-Range                      10 kb/s, fast low
-Amplitude at the detector  not printed
-Status                     run failed
-Failure                    build/signoff/uluwa_records.sim.frame_10k_100mv.tt_27c_1v20/spec/frame_10k_100mv/tt_27c_1v20/dout.txt: cannot read (No such file or directory)
-CPU time                   unreadable (build/pattern/frame_10k_100mv.tt_27c_1v20.cpu)
-Run folder                 build/signoff/uluwa_records.sim.frame_10k_100mv.tt_27c_1v20/spec/frame_10k_100mv/tt_27c_1v20
-=========================  ==============================================================================================================================================
+=================================  ============================================================================================
+Figure                             Value
+=================================  ============================================================================================
+Corner                             tt_27c_1v20
+Range                              10 kb/s, fast low
+Amplitude at the detector          98.0 mV
+Status                             recovered
+Half-bit errors                    0
+Bit errors                         0 of 42
+Invalid bits                       0
+Glitches                           0
+pwd_pct                            8.722
+Worst pulse                        pulse 0, high, 1 chip from 100 us, preamble bit 0
+pwd_pct of the wake pattern alone  0.673
+CPU time                           40.9 min
+Run folder                         build/signoff/uluwa_records.sim.frame_10k_100mv.tt_27c_1v20/spec/frame_10k_100mv/tt_27c_1v20
+=================================  ============================================================================================
+
+::
+
+   sent     00000000 00000000 00000000 00 1100 0101 1010 1001
+   decoded  00000000 00000000 00000000 00 1100 0101 1010 1001
 
 frame_10k_100mv at ss_0c_1v08
 -----------------------------
 
-=========================  ============================================================================================================================================
-Figure                     Value
-=========================  ============================================================================================================================================
-Corner                     ss_0c_1v08
-Range                      10 kb/s, fast low
-Amplitude at the detector  not printed
-Status                     run failed
-Failure                    build/signoff/uluwa_records.sim.frame_10k_100mv.ss_0c_1v08/spec/frame_10k_100mv/ss_0c_1v08/dout.txt: cannot read (No such file or directory)
-CPU time                   unreadable (build/pattern/frame_10k_100mv.ss_0c_1v08.cpu)
-Run folder                 build/signoff/uluwa_records.sim.frame_10k_100mv.ss_0c_1v08/spec/frame_10k_100mv/ss_0c_1v08
-=========================  ============================================================================================================================================
+=================================  ==========================================================================================
+Figure                             Value
+=================================  ==========================================================================================
+Corner                             ss_0c_1v08
+Range                              10 kb/s, fast low
+Amplitude at the detector          98.0 mV
+Status                             recovered
+Half-bit errors                    0
+Bit errors                         0 of 42
+Invalid bits                       0
+Glitches                           0
+pwd_pct                            8.165
+Worst pulse                        pulse 0, high, 1 chip from 100 us, preamble bit 0
+pwd_pct of the wake pattern alone  0.417
+CPU time                           40.7 min
+Run folder                         build/signoff/uluwa_records.sim.frame_10k_100mv.ss_0c_1v08/spec/frame_10k_100mv/ss_0c_1v08
+=================================  ==========================================================================================
+
+::
+
+   sent     00000000 00000000 00000000 00 1100 0101 1010 1001
+   decoded  00000000 00000000 00000000 00 1100 0101 1010 1001
 
 frame_10k_100mv at ff_70c_1v32
 ------------------------------
 
-=========================  ==============================================================================================================================================
-Figure                     Value
-=========================  ==============================================================================================================================================
-Corner                     ff_70c_1v32
-Range                      10 kb/s, fast low
-Amplitude at the detector  not printed
-Status                     run failed
-Failure                    build/signoff/uluwa_records.sim.frame_10k_100mv.ff_70c_1v32/spec/frame_10k_100mv/ff_70c_1v32/dout.txt: cannot read (No such file or directory)
-CPU time                   unreadable (build/pattern/frame_10k_100mv.ff_70c_1v32.cpu)
-Run folder                 build/signoff/uluwa_records.sim.frame_10k_100mv.ff_70c_1v32/spec/frame_10k_100mv/ff_70c_1v32
-=========================  ==============================================================================================================================================
+=================================  ============================================================================================
+Figure                             Value
+=================================  ============================================================================================
+Corner                             ff_70c_1v32
+Range                              10 kb/s, fast low
+Amplitude at the detector          98.1 mV
+Status                             recovered
+Half-bit errors                    0
+Bit errors                         0 of 42
+Invalid bits                       0
+Glitches                           0
+pwd_pct                            6.271
+Worst pulse                        pulse 0, high, 1 chip from 100 us, preamble bit 0
+pwd_pct of the wake pattern alone  2.769
+CPU time                           42.0 min
+Run folder                         build/signoff/uluwa_records.sim.frame_10k_100mv.ff_70c_1v32/spec/frame_10k_100mv/ff_70c_1v32
+=================================  ============================================================================================
+
+::
+
+   sent     00000000 00000000 00000000 00 1100 0101 1010 1001
+   decoded  00000000 00000000 00000000 00 1100 0101 1010 1001
 
 frame_100k_100mv at tt_27c_1v20
 -------------------------------
@@ -205,17 +238,28 @@ Run folder                         build/signoff/uluwa_records.sim.frame_10k_500
 frame_10k_500mv at ss_0c_1v08
 -----------------------------
 
-=========================  ============================================================================================================================================
-Figure                     Value
-=========================  ============================================================================================================================================
-Corner                     ss_0c_1v08
-Range                      10 kb/s, fast low
-Amplitude at the detector  not printed
-Status                     run failed
-Failure                    build/signoff/uluwa_records.sim.frame_10k_500mv.ss_0c_1v08/spec/frame_10k_500mv/ss_0c_1v08/dout.txt: cannot read (No such file or directory)
-CPU time                   unreadable (build/pattern/frame_10k_500mv.ss_0c_1v08.cpu)
-Run folder                 build/signoff/uluwa_records.sim.frame_10k_500mv.ss_0c_1v08/spec/frame_10k_500mv/ss_0c_1v08
-=========================  ============================================================================================================================================
+=================================  ==========================================================================================
+Figure                             Value
+=================================  ==========================================================================================
+Corner                             ss_0c_1v08
+Range                              10 kb/s, fast low
+Amplitude at the detector          514.3 mV
+Status                             recovered
+Half-bit errors                    0
+Bit errors                         0 of 42
+Invalid bits                       0
+Glitches                           0
+pwd_pct                            20.985
+Worst pulse                        pulse 0, high, 1 chip from 100 us, preamble bit 0
+pwd_pct of the wake pattern alone  5.386
+CPU time                           42.9 min
+Run folder                         build/signoff/uluwa_records.sim.frame_10k_500mv.ss_0c_1v08/spec/frame_10k_500mv/ss_0c_1v08
+=================================  ==========================================================================================
+
+::
+
+   sent     00000000 00000000 00000000 00 1100 0101 1010 1001
+   decoded  00000000 00000000 00000000 00 1100 0101 1010 1001
 
 frame_10k_500mv at ff_70c_1v32
 ------------------------------

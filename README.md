@@ -34,19 +34,19 @@ that core extracted.
 
 ## Results
 
-All figures come from the sign-off runs that `.ci/run` made of commits
-03c432a, 5dc07e9 and f6555d1 on clean clones, which gave the same figures
-(`signoff run` on both configurations, copied from their `spec/values.csv`
-and the run logs of their benches). The frame and bit-error records come
+All figures come from the sign-off run that `.ci/run` made of commit
+f0f3760 on a clean clone (`signoff run` on both configurations, copied
+from its `spec/values.csv` and the run logs of its benches). The frame and bit-error records come
 from `make pattern` and `make ber`, as the sections below say.
 Every bench of `signoff/uluwa.toml` simulates the drawn preamp core
 extracted (capacitance only, parallel fingers merged) with the other blocks
 as schematics. The sign-off table marks those rows "schematic", because the
 other blocks are. The gm rows of `signoff/uluwa_preamp.toml` simulate the
 core extracted finger by finger. Offsets are the mean minus and plus three
-sigma of 30 fixed-seed mismatch samples at the typical corner. The verdict
-of the uluwa run is SIGNOFF OPEN, and every row that it misses stands in
-`signoff/pending` with its figure.
+sigma of 30 fixed-seed mismatch samples at the typical corner. Both
+configurations gave SIGNOFF PASS, with every row met. `signoff/pending`
+still lists the project's open items that no row of the run judges (a plan
+deviation, the crossings and a stretch case) and one tool note.
 
 Locked rows of the specification, whole chain with the core extracted:
 
@@ -57,91 +57,99 @@ Locked rows of the specification, whole chain with the core extracted:
 | errors_100mv_100k | ≤ 0 |  | 0 | 0 | 0 |
 | errors_500mv_10k | ≤ 0 |  | 0 | 0 | 0 |
 | errors_500mv_100k | ≤ 0 |  | 0 | 0 | 0 |
-| amplitude_100mv_10k | ≥ 95, ≤ 100 | mV | 97.9 | 97.9 | 98.1 |
-| amplitude_100mv_100k | ≥ 95, ≤ 100 | mV | 98.0 | 97.9 | 98.5 |
-| amplitude_500mv_10k | ≥ 500, ≤ 525 | mV | 514 | 513 | 513 |
-| amplitude_500mv_100k | ≥ 500, ≤ 525 | mV | 509 | 509 | 505 |
-| pwd_100mv_10k | ≤ 10 | % of a half-bit | 1.35 | 1.25 | 2.77 |
-| pwd_100mv_100k | ≤ 10 | % of a half-bit | 2.46 | 1.54 | 7.38 |
-| pwd_500mv_10k | ≤ 10 | % of a half-bit | 4.52 | 8.43 | 1.74 |
-| pwd_500mv_100k | ≤ 10 | % of a half-bit | 6.05 | 7.25 | 5.44 |
-| supply_10k | ≤ 0.8 | uA | 0.223 |  |  |
-| supply_100k | ≤ 8 | uA | 1.82 |  |  |
-| offset_low_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.40 to 6.51 |  |  |
-| offset_mid_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.36 to 6.80 |  |  |
-| offset_high_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.84 to 7.43 |  |  |
-| offset_low_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.81 to 3.41 |  |  |
-| offset_mid_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -4.02 to 4.33 |  |  |
-| offset_high_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.73 to 4.56 |  |  |
-| gm_flat_10k (chain configuration) | ≤ 15 | % | 7.76 | 8.91 | 11.7 |
-| gm_flat_100k (chain configuration) | ≤ 15 | % | 5.99 | 11.0 | 8.51 |
-| model_delay (model against transistors) | ≤ 15 | % | 6.88 |  |  |
+| amplitude_100mv_10k | ≥ 95, ≤ 100 | mV | 97.8 | 97.9 | 98.1 |
+| amplitude_100mv_100k | ≥ 95, ≤ 100 | mV | 97.8 | 97.7 | 98.2 |
+| amplitude_500mv_10k | ≥ 500, ≤ 525 | mV | 515 | 513 | 515 |
+| amplitude_500mv_100k | ≥ 500, ≤ 525 | mV | 510 | 510 | 507 |
+| pwd_100mv_10k | ≤ 10 | % of a half-bit | 0.668 | 0.369 | 1.88 |
+| pwd_100mv_100k | ≤ 10 | % of a half-bit | 4.26 | 3.78 | 5.50 |
+| pwd_500mv_10k | ≤ 10 | % of a half-bit | 3.17 | 5.29 | 1.61 |
+| pwd_500mv_100k | ≤ 10 | % of a half-bit | 4.59 | 4.51 | 4.65 |
+| supply_10k | ≤ 0.8 | uA | 0.228 |  |  |
+| supply_100k | ≤ 8 | uA | 1.87 |  |  |
+| offset_low_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -4.59 to 6.41 |  |  |
+| offset_mid_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -5.09 to 6.49 |  |  |
+| offset_high_10k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -4.86 to 6.08 |  |  |
+| offset_low_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -2.80 to 2.93 |  |  |
+| offset_mid_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.44 to 3.44 |  |  |
+| offset_high_100k | ≥ -15, ≤ 15, mean ± 3σ, 30 samples | mV | -3.35 to 3.69 |  |  |
+| gm_flat_10k (chain configuration) | ≤ 15 | % | 7.75 | 8.91 | 11.6 |
+| gm_flat_100k (chain configuration) | ≤ 15 | % | 5.97 | 11.0 | 8.54 |
+| model_delay (model against transistors) | ≤ 15 | % | 11.3 |  |  |
 
 Locked rows of the drawn core, in its own configuration:
 
 | Row | Limit | Unit | tt_27c_1v20 | ss_0c_1v08 | ff_70c_1v32 |
 |---|---|---|---|---|---|
-| gm_flat_10k | ≤ 15 | % | 7.82 | 8.77 | 11.8 |
-| gm_flat_100k | ≤ 15 | % | 6.05 | 11.1 | 8.59 |
+| gm_flat_10k | ≤ 15 | % | 7.82 | 8.78 | 11.7 |
+| gm_flat_100k | ≤ 15 | % | 6.04 | 11.1 | 8.62 |
 
 The core passes the kit's DRC with no error and matches its schematic in
-LVS. It measures 220.0 um by 252.3 um (55,510 um2), and the project's rule
-script finds 3.66 um of margin on the LU.b tie distance and 0.86 um on the
-wide-metal spacing.
+LVS. It measures 244.1 um by 275.8 um (67,312 um2, the sign-off
+figure), and the project's rule script finds 3.50 um of margin on the LU.b
+tie distance and 0.46 um on the wide-metal spacing. The symmetry bench
+(`layout/symmetry.py`) sums the Magic capacitors of the same extraction.
+
+| Row | Limit | Unit | Drawn core |
+|---|---|---|---|
+| layout_top_mismatch (top_left, top_right) | ≤ 5 | % | 0.667 |
+| layout_top_sw_mismatch (their 9-unit nodes) | ≤ 5 | % | 0.600 |
+| layout_bottom_mismatch (bottom_left, bottom_right) | ≤ 5 | % | 1.54 |
+| layout_out_to_inn | ≤ 0.2 | fF | 0.0269 |
+| layout_fast_to_inn | ≤ 0.2 | fF | 0.000 |
+| layout_fast_b_to_inn | ≤ 0.2 | fF | 0.0013 |
 
 The project's own rows, for the review's findings (see
 `doc/design_review.rst`), the decision delay and the model:
 
 | Row | Limit | Unit | tt_27c_1v20 | ss_0c_1v08 | ff_70c_1v32 |
 |---|---|---|---|---|---|
-| detector_hold_100mv | ≥ 50 | mV | 78.7 | 89.1 | 57.8 |
-| detector_hold_525mv | ≥ 600 | mV | 748 | 747 | 717 |
-| detector_chold_10k | ≤ 1.5 | pF | **1.57** | **1.63** | **1.53** |
-| detector_chold_100k | ≤ 2.0 | pF | **2.46** | **2.55** | **2.48** |
-| detector_slope_10k | ≥ 0.1 | V/us | 0.192 | **0.0987** | 0.362 |
-| detector_slope_100k | ≥ 0.5 | V/us | 0.926 | 0.632 | 0.898 |
-| detector_skew_100mv_100k | ≥ -0.4, ≤ 0.4 | us | 0.0889 | 0.0716 | 0.165 |
-| detector_skew_525mv_100k | ≥ -0.4, ≤ 0.4 | us | -0.204 | -0.383 | -0.143 |
-| detector_skew_100mv_10k | ≥ -4, ≤ 4 | us | -0.362 | -0.556 | 0.124 |
-| detector_skew_525mv_10k | ≥ -4, ≤ 4 | us | -1.81 | -3.86 | -0.753 |
-| detector_steady_margin_10k | ≥ 7 | mV | 13.7 | 17.0 | **5.53** |
-| detector_steady_margin_100k | ≥ 7 | mV | 13.0 | 15.8 | **5.82** |
-| averager_tau_10k | ≥ 2.4, ≤ 5.8 | bits | 4.01 | **5.85** | 2.44 |
-| averager_tau_100k | ≥ 2.4, ≤ 5.8 | bits | 4.20 | 5.66 | 2.74 |
-| thr_drift_100mv_10k | ≥ -2, ≤ 2 | mV | 0.337 | 0.201 | 0.475 |
-| thr_drift_500mv_10k | ≥ -2, ≤ 2 | mV | **2.42** | 0.889 | **4.50** |
-| thr_drift_100mv_100k | ≥ -2, ≤ 2 | mV | 0.255 | 0.240 | 0.222 |
-| thr_drift_500mv_100k | ≥ -2, ≤ 2 | mV | -0.724 | -1.54 | 0.0920 |
-| quiet_lift_10k | ≥ 7 | mV | 7.69 | 7.05 | 10.3 |
-| quiet_lift_100k | ≥ 7 | mV | 8.30 | 7.41 | 11.5 |
-| quiet_dout_10k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.0038 |
-| quiet_dout_100k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.0038 |
-| quiet_dout_toggle_raised | ≤ 100 | mV | **1200** | **1080** | **1320** |
-| quiet_dout_toggle_cleared | ≤ 100 | mV | < 0.001 | < 0.001 | 0.0041 |
-| power_up_dout_10k | ≤ 100 | mV | **1200** | **1080** | **1320** |
-| power_up_dout_100k | ≤ 100 | mV | **1200** | **1080** | 0.0044 |
+| detector_hold_100mv | ≥ 50 | mV | 77.5 | 87.8 | 56.5 |
+| detector_hold_525mv | ≥ 600 | mV | 735 | 739 | 700 |
+| detector_chold_10k | ≤ 1.5 | pF | 0.994 | 0.998 | 1.01 |
+| detector_chold_100k | ≤ 2.0 | pF | 1.89 | 1.92 | 1.97 |
+| detector_slope_10k | ≥ 0.1 | V/us | 0.303 | 0.155 | 0.521 |
+| detector_slope_100k | ≥ 0.5 | V/us | 0.834 | 0.803 | 1.18 |
+| detector_skew_100mv_100k | ≥ -0.4, ≤ 0.4 | us | 0.0902 | 0.0879 | 0.0949 |
+| detector_skew_525mv_100k | ≥ -0.4, ≤ 0.4 | us | -0.200 | -0.219 | -0.074 |
+| detector_skew_100mv_10k | ≥ -4, ≤ 4 | us | -0.143 | -0.242 | 0.0905 |
+| detector_skew_525mv_10k | ≥ -4, ≤ 4 | us | -1.11 | -2.32 | -0.553 |
+| detector_steady_margin_10k | ≥ 7 | mV | 13.0 | 15.3 | 7.55 |
+| detector_steady_margin_100k | ≥ 7 | mV | 11.3 | 12.9 | 7.31 |
+| averager_tau_10k | ≥ 2.4, ≤ 5.8 | bits | 3.97 | 5.77 | 2.43 |
+| averager_tau_100k | ≥ 2.4, ≤ 5.8 | bits | 4.20 | 5.65 | 2.75 |
+| thr_drift_100mv_10k | ≥ -2, ≤ 2 | mV | -0.0082 | 0.00176 | -0.0234 |
+| thr_drift_500mv_10k | ≥ -2, ≤ 2 | mV | -0.273 | -0.250 | -0.268 |
+| thr_drift_100mv_100k | ≥ -2, ≤ 2 | mV | 0.223 | 0.218 | 0.190 |
+| thr_drift_500mv_100k | ≥ -2, ≤ 2 | mV | -0.702 | -1.81 | -0.0052 |
+| quiet_lift_10k | ≥ 7 | mV | 7.85 | 8.36 | 7.50 |
+| quiet_lift_100k | ≥ 7 | mV | 8.50 | 8.73 | 8.57 |
+| quiet_dout_10k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.00378 |
+| quiet_dout_100k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.00378 |
+| quiet_dout_toggle_raised | ≤ 100 | mV | 0.00205 | 0.00381 | 0.00437 |
+| quiet_dout_toggle_cleared | ≤ 100 | mV | < 0.001 | < 0.001 | 0.00491 |
+| power_up_dout_10k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.00441 |
+| power_up_dout_100k | ≤ 100 | mV | < 0.001 | < 0.001 | 0.00441 |
 | quiet_dout_mismatch_10k | ≤ 100, every one of 30 samples | mV | < 0.001 |  |  |
 | quiet_dout_mismatch_100k | ≤ 100, every one of 30 samples | mV | < 0.001 |  |  |
-| offset_quiet_10k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -5.75 to 6.80 |  |  |
-| offset_quiet_100k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -3.93 to 3.48 |  |  |
+| offset_quiet_10k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -4.66 to 6.68 |  |  |
+| offset_quiet_100k | ≥ -7, ≤ 7, mean ± 3σ, 30 samples | mV | -2.85 to 2.99 |  |  |
 | range_quiet_start_errors | ≤ 0 |  | 0 | 0 | 0 |
-| range_quiet_start_pwd | ≤ 10 | % of a half-bit | 8.42 | **11.8** | 6.24 |
+| range_quiet_start_pwd | ≤ 10 | % of a half-bit | 6.12 | 6.65 | 5.19 |
 | range_return_errors | ≤ 0 |  | 0 | 0 | 0 |
-| schmitt_hysteresis (1.08 V, 1.32 V) | ≥ 100, ≤ 200 | mV | 149, 162 | 184, 192 | 114, 129 |
-| delay_spread_10k | ≤ 1 | us | 0.521 | 0.676 | 0.798 |
-| delay_spread_100k | ≤ 0.1 | us | 0.0920 | **0.1007** | 0.0821 |
-| model_hold_100mv_10k (model) | ≥ 50 | mV | 83.2 | 88.3 | 72.7 |
-| model_hold_100mv_100k (model) | ≥ 50 | mV | 81.4 | 87.1 | 73.3 |
-| layout_tie_margin (core) | ≥ 0 | um | 3.66 |  |  |
-| layout_wide_space_margin (core) | ≥ 0 | um | 0.86 |  |  |
-
-Figures in bold miss their row and stand in `signoff/pending`.
+| glitches on the eight chain benches (glitches_*, range_quiet_start_glitches, range_return_glitches) | ≤ 0 |  | 0 | 0 | 0 |
+| schmitt_hysteresis (1.08 V, 1.32 V) | ≥ 100, ≤ 200 | mV | 151, 164 | 185, 194 | 116, 131 |
+| delay_spread_10k | ≤ 1 | us | 0.454 | 0.536 | 0.632 |
+| delay_spread_100k | ≤ 0.1 | us | 0.0738 | 0.0928 | 0.0789 |
+| model_hold_100mv_10k (model) | ≥ 50 | mV | 81.8 | 88.0 | 71.7 |
+| model_hold_100mv_100k (model) | ≥ 50 | mV | 74.0 | 75.7 | 67.8 |
+| layout_tie_margin (core) | ≥ 0 | um | 3.50 |  |  |
+| layout_wide_space_margin (core) | ≥ 0 | um | 0.460 |  |  |
 
 Stretch rows, printed and gating nothing: pulse-width distortion within 8%
-holds everywhere but pwd_500mv_10k at ss_0c_1v08 (8.43%). gm within 8% is
-missed at ff_70c_1v32 (10 kb/s, 11.8%) and ss_0c_1v08 (100 kb/s, 11.1%).
-At 50 mV peak the ff_70c_1v32 runs lose half-bits (three at 10 kb/s and
-four at 100 kb/s).
+holds everywhere. gm within 8% is missed at ff_70c_1v32 (10 kb/s, 11.6%)
+and ss_0c_1v08 (100 kb/s, 11.0%). At 50 mV peak the 100 kb/s run at
+ff_70c_1v32 loses one half-bit, and every other 50 mV run loses none.
 
 ## Reader frame
 
@@ -219,15 +227,19 @@ packages first and then calls `make test`.
 
 ## Run time
 
-The last `.ci/run` on a clean clone (commit f6555d1, 8 cores, an empty
-HOME) took 28.1 minutes of wall time and 155 CPU minutes (9,203 s user and
-86 s system), within the aims of 30 minutes and about 200 CPU minutes. By
-its CPU time, a 2-core machine would need about 80 minutes. The runs of
-03c432a and 5dc07e9 before it took 27.3 and 25.2 minutes (153 and 141 CPU
-minutes), and all three gave the same `values.csv` in both configurations. Every ngspice
-run has one thread. The longest single runs are the model bench at the
-typical corner (about 8.5 minutes, most of it the two 100 mV chain runs of
-the comparison), the 10 kb/s chain runs (6 to 7 minutes each),
+The last `.ci/run` on a clean clone (commit f0f3760, 8 cores, an empty
+HOME) took 42.7 minutes of wall time and 202 CPU minutes (12,019 s user
+and 103 s system). Two 10 kb/s frame runs of `make pattern`, and for its
+last minutes `make ber`, shared the machine with it, so both figures are
+inflated by the contention. The clean runs of f6555d1 and 5dc07e9 before
+the present circuit took 28.1 and 25.2 minutes and 155 and 141 CPU
+minutes, and since then each 10 kb/s chain run gained a shooting run of
+about half a minute and the chain gained two small catch devices and a
+start-up circuit. By the 202 CPU minutes, a 2-core machine would need
+about 100 minutes, within the 120-minute limit. Every ngspice run has one
+thread. The longest single runs are the model bench at the typical corner
+(about 8.5 minutes, most of it the two 100 mV chain runs of the
+comparison), the 10 kb/s chain runs (6 to 7 minutes each),
 range_quiet_start (6.5 minutes a corner) and the 10 kb/s detector bench
 (5.5 minutes a corner). The detector fault reruns the model bench at the
 three corners.
