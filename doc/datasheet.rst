@@ -54,53 +54,110 @@ The reader sends a preamble of Manchester zeros (IEEE 802.3 convention, a
 zero is carrier on then off) and then the 16-bit wake pattern 0xC5A9, most
 significant bit first. From quiet the preamble must last 26 bits in either
 range, so that the averager settles before the pattern. The first pulses of
-the preamble come out long while it settles, up to 31% of a half-bit at
+the preamble come out long while it settles, up to 36% of a half-bit at
 100 kb/s, and carry no data.
 
-The whole frame ran on transistors from a quiet start at 100 mV peak
-(``make pattern``, extracted core, doc/pattern_record.rst):
+The whole frame ran on transistors from a quiet start at 100 mV and
+0.5 V peak (``make pattern``, extracted core, doc/pattern_record.rst). The
+README names the circuit that each run used.
 
 .. list-table::
    :header-rows: 1
 
    * - Range
+     - Peak
      - Corner
      - Bit errors of 42
+     - Glitches
      - Pulse-width distortion, wake pattern (% of a half-bit)
      - Same, whole frame
    * - 10 kb/s
+     - 100 mV
      - tt_27c_1v20
      - 0
-     - 1.29
-     - 10.9
+     - 0
+     - 0.67
+     - 8.72
    * - 10 kb/s
+     - 100 mV
      - ss_0c_1v08
      - 0
-     - 1.26
-     - 11.2
+     - 0
+     - 0.42
+     - 8.17
    * - 10 kb/s
+     - 100 mV
      - ff_70c_1v32
      - 0
-     - 3.99
-     - 5.98
-   * - 100 kb/s
+     - 0
+     - 2.77
+     - 6.27
+   * - 10 kb/s
+     - 0.5 V
      - tt_27c_1v20
      - 0
-     - 4.54
-     - 28.8
-   * - 100 kb/s
+     - 0
+     - 3.19
+     - 16.1
+   * - 10 kb/s
+     - 0.5 V
      - ss_0c_1v08
      - 0
-     - 2.91
-     - 30.9
-   * - 100 kb/s
+     - 0
+     - 5.39
+     - 21.0
+   * - 10 kb/s
+     - 0.5 V
      - ff_70c_1v32
      - 0
-     - **10.4**
-     - 17.1
+     - 0
+     - 1.62
+     - 8.03
+   * - 100 kb/s
+     - 100 mV
+     - tt_27c_1v20
+     - 0
+     - 0
+     - 5.99
+     - 22.8
+   * - 100 kb/s
+     - 100 mV
+     - ss_0c_1v08
+     - 0
+     - 0
+     - 5.14
+     - 22.2
+   * - 100 kb/s
+     - 100 mV
+     - ff_70c_1v32
+     - 0
+     - 0
+     - 8.13
+     - 17.6
+   * - 100 kb/s
+     - 0.5 V
+     - tt_27c_1v20
+     - 0
+     - 0
+     - 6.54
+     - 31.6
+   * - 100 kb/s
+     - 0.5 V
+     - ss_0c_1v08
+     - 0
+     - 0
+     - 8.34
+     - 35.8
+   * - 100 kb/s
+     - 0.5 V
+     - ff_70c_1v32
+     - 0
+     - 0
+     - 5.41
+     - 28.0
 
-The wake pattern misses the 10% limit at ff_70c_1v32 and 100 kb/s, and the
-item stands open (frame_pwd).
+Every run is within the 10% limit. The 100 kb/s runs at ff_70c_1v32 and
+100 mV and at ss_0c_1v08 and 0.5 V are just over our 8% aim.
 
 Characteristics
 ---------------
@@ -235,6 +292,8 @@ Area
 
 Curves
 ------
+
+The curves were made on the circuit of commit f0f3760.
 
 .. figure:: gm_vs_cm.png
 

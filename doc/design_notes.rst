@@ -633,8 +633,16 @@ Quiet start after a longer preamble
    10.4% at tt and 15.7% at ss with the core extracted, with no half-bit
    lost. The fast bleed's gate sits on the parked capacitor, which takes
    about 38 bits to follow the mean from quiet, so the 0.5 V fall stays
-   slow. Driving the follower from thr through a PMOS source follower is
-   the next fix to try.
+   slow. Driving the follower from thr through a PMOS source follower was
+   the next fix on our list.
+
+   The 0.21 pF hold capacitor of the detector notes came first. With the
+   whole node near 1 to 1.9 pF instead of 1.6 to 2.5 pF, hold falls 1.3 to
+   1.6 times as fast after a 525 mV burst (detector_slope rows), and
+   range_quiet_start_pwd read
+   6.84% at ss_0c_1v08 on the old core, then 6.12%, 6.65% and 5.19% (tt,
+   ss, ff) in the CI run of f0f3760 with the symmetric core. The row is
+   met, so the source follower was not tried.
 
 Preamplifier
 ------------
@@ -752,6 +760,24 @@ Glitches passed unseen
    edge rather than one half-bit before it. With a single lead chip the
    first expected edge ends that chip, so half a bit earlier is the start
    of the window, and the artifact would count on every run.
+
+Frame runs ran out of memory
+   make pattern ran six frame runs side by side, and the kernel stopped
+   three 10 kb/s runs and later a fourth when the machine's 23 GB ran out.
+   A 10 kb/s frame holds 5 GB at 100 mV and more than 7 GB at 0.5 V by its
+   end. make pattern now runs two jobs at a time, and the stopped runs were
+   made again.
+
+Sign-off run over its time aim again
+   The clean-clone run of 6a3d556 took 37.9 minutes and 214 CPU minutes,
+   against 28.1 minutes and 155 CPU minutes for f6555d1. Read from the
+   file times of each run folder, the 10 kb/s chain runs went from about
+   6.5 to 7.5 to 8.5 minutes and the 100 kb/s ones from about 2.6 to 3 to
+   4 minutes. The shooting run of the 10 kb/s benches explains part of the
+   first. We expect the smaller hold capacitor, whose carrier ripple now
+   reaches further, and the new nodes of the start-up circuit and the
+   hold-offs to explain the rest, but we have not timed them one by one.
+   The run stands open as ci_time.
 
 The 100 kb/s detector figures carried the 10 kb/s parked level
    The detector bench ran both ranges in one deck, and the 100 kb/s
@@ -1951,8 +1977,22 @@ The whole frame on transistors
    100 kb/s. The wake pattern alone reads 1.3% to 4.0% at 10 kb/s, and
    4.5%, 2.9% and 10.4% at 100 kb/s (tt, ss, ff). The ff figure is over
    the 10% limit, while the four-bit segment of rx100k_100mv reads 7.4%
-   there, so the segment does not hold for the whole pattern. It is listed
-   as frame_pwd.
+   there, so the segment does not hold for the whole pattern. The cause and
+   its fix are in the preamp notes (stealing pair tunnelled into thr).
+
+The whole frame after the fix
+   make pattern then ran the frame at 100 mV and at 0.5 V in both ranges.
+   All twelve runs recovered every bit with no glitch. The wake pattern
+   reads 0.7%, 0.4% and 2.8% at 10 kb/s and 100 mV, 3.2%, 5.4% and 1.6% at
+   10 kb/s and 0.5 V, 6.0%, 5.1% and 8.1% at 100 kb/s and 100 mV, and 6.5%,
+   8.3% and 5.4% at 100 kb/s and 0.5 V (tt, ss, ff). At 100 kb/s every high
+   pulse of the pattern is 2% to 8% short at 100 mV and 1% to 8% long at
+   0.5 V, so a shift of the threshold helps one amplitude only at the cost
+   of the other. The 100 kb/s segment benches read less than the frame at
+   the same corners (4.3%, 3.8% and 5.5% at 100 mV in the CI run of
+   f0f3760). The segment is four bits long and starts settled, so it shows
+   neither the data sequences of 0xC5A9 nor what is left of the preamble's
+   settling, and we have not separated the two.
 
 Runs of one bench at several corners
    signoff sim locks and empties the folder of a bench, so corners of one

@@ -296,9 +296,9 @@ Findings
 Figures at the typical corner
 -----------------------------
 
-All figures are from tt_27c_1v20, in the sign-off run that CI makes of this
-tree (`signoff run signoff/uluwa.toml`), with the preamp core extracted and
-the other blocks as schematics.
+All figures are from tt_27c_1v20, in the sign-off run that CI made of
+commit f0f3760 (`signoff run signoff/uluwa.toml`), with the preamp core
+extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -310,33 +310,33 @@ the other blocks as schematics.
      - 100 kb/s
    * - R1
      - hold at 100 mV peak (detector benches)
-     - 78.7 mV
-     - 78.9 mV
+     - 77.5 mV
+     - 74.0 mV
    * - R1
      - hold at 525 mV peak (detector benches)
-     - 748 mV
-     - 699 mV
+     - 735 mV
+     - 628 mV
    * - R2
      - whole capacitance on hold, quiet, preamp and averager as load
        (detector benches)
-     - 1.57 pF
-     - 2.46 pF
+     - 0.994 pF
+     - 1.89 pF
    * - R2
      - slope S of hold after the carrier stops (detector benches)
-     - 0.192 V/us
-     - 0.926 V/us
+     - 0.303 V/us
+     - 0.834 V/us
    * - R3
      - rise and fall crossing of sig against thr, 100 mV peak
-     - 0.87 us, 1.23 us
-     - 0.55 us, 0.46 us
+     - 0.78 us, 0.93 us
+     - 0.48 us, 0.39 us
    * - R3
      - rise and fall crossing of sig against thr, 525 mV peak
-     - 0.41 us, 2.22 us
-     - 0.39 us, 0.60 us
+     - 0.41 us, 1.51 us
+     - 0.33 us, 0.53 us
    * - R4
      - thr - hold in quiet, whole chain (idle bench)
-     - 7.69 mV
-     - 8.30 mV
+     - 7.85 mV
+     - 8.50 mV
    * - R5
      - half-bit errors of two 10 kb/s bits at 500 mV after fast is
        cleared in quiet, 12 us after settled 100 kb/s data (range_return
@@ -347,20 +347,20 @@ the other blocks as schematics.
      - errors and pulse-width distortion of a 100 kb/s pattern after a
        26-bit preamble from quiet at 500 mV (range_quiet_start bench)
      -
-     - 0, 8.42%
+     - 0, 6.12%
    * - V2
      - averager time constant (detector benches)
-     - 4.01 bits
+     - 3.97 bits
      - 4.20 bits
    * - W1
      - highest dout in quiet after fast is cleared (10 kb/s column) and
        after it is raised (100 kb/s column), idle bench
      - < 0.001 mV
-     - 1200 mV
+     - 0.002 mV
    * - W2
      - hold minus thr under a steady 100 mV carrier (detector benches)
-     - 13.7 mV
      - 13.0 mV
+     - 11.3 mV
 
 The capacitance on hold is taken in quiet by an AC measurement. At 100 kb/s
 M2 then conducts at its larger replica current, so part of the coupling

@@ -36,7 +36,8 @@ that core extracted.
 
 All figures come from the sign-off run that `.ci/run` made of commit
 f0f3760 on a clean clone (`signoff run` on both configurations, copied
-from its `spec/values.csv` and the run logs of its benches). The frame and bit-error records come
+from its `spec/values.csv` and the run logs of its benches). The run of
+6a3d556, whose circuit is the same, gave the same `values.csv`. The frame and bit-error records come
 from `make pattern` and `make ber`, as the sections below say.
 Every bench of `signoff/uluwa.toml` simulates the drawn preamp core
 extracted (capacitance only, parallel fingers merged) with the other blocks
@@ -155,14 +156,22 @@ ff_70c_1v32 loses one half-bit, and every other 50 mV run loses none.
 
 From quiet, the reader sends a preamble of 26 Manchester zeros and then the
 wake pattern 0xC5A9, in either range. `make pattern` runs that whole frame
-on transistors at 100 mV peak, from a quiet start, in both ranges at the
-three corners, with the core extracted, and writes `doc/pattern_record.rst`.
-Every run recovered all 42 bits. The wake pattern alone reads 1.3% to 4.0%
-pulse-width distortion at 10 kb/s and 4.5%, 2.9% and 10.4% at 100 kb/s
-(tt, ss, ff). The ff figure misses the 10% limit, which the four-bit
-segment at that corner (7.4%) does not show, and it stands open as
-frame_pwd. The first preamble pulses come out long while the averager
-settles, up to 31% at 100 kb/s, and carry no data.
+on transistors from a quiet start, at 100 mV and 0.5 V peak, in both ranges
+at the three corners, with the core extracted, and writes
+`doc/pattern_record.rst`. Every one of the twelve runs recovered all 42
+bits with no glitch. The wake pattern alone reads 0.7%, 0.4% and 2.8%
+pulse-width distortion at 10 kb/s and 100 mV, 3.2%, 5.4% and 1.6% at
+10 kb/s and 0.5 V, 6.0%, 5.1% and 8.1% at 100 kb/s and 100 mV, and 6.5%,
+8.3% and 5.4% at 100 kb/s and 0.5 V (tt, ss, ff). All are within the 10%
+limit, and two miss our 8% aim. The first preamble
+pulses come out long while the averager settles, up to 36% at 100 kb/s,
+and carry no data. The runs of the 100 kb/s frames, of the 10 kb/s 0.5 V
+frame at tt and ff and of the 10 kb/s 100 mV frame at tt and ss were made
+on the circuit of commit e419e4a, before the start-up kick and power-up
+timer. The 10 kb/s 100 mV frame at ff and the 0.5 V frame at ss ran again
+on the circuit of f0f3760, after out-of-memory stops (design notes). The
+start-up circuit is off once the bias is up, and rx100k_100mv at tt moved
+from 4.28% to 4.27% with it.
 
 ## Envelope model
 
@@ -190,8 +199,8 @@ machine (`signoff help`). CI runs `signoff run` on each configuration in
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| `signoff/uluwa.toml` | models | the locked rows in `signoff/uluwa.limits.toml` and the project's rows for the detector, the averager, the quiet threshold and offset, range changes, power-up, the Schmitt trigger, the decision delay's spread and the model's fitted hold, with the preamp core extracted, and the stealing-pair and detector faults |
-| `signoff/uluwa_preamp.toml` | analog | DRC, LVS and extraction of the drawn core, the locked gm rows in `signoff/uluwa_preamp.limits.toml` on the extracted core, the rule margins and the layout fault |
+| `signoff/uluwa.toml` | models | the locked rows in `signoff/uluwa.limits.toml` and the project's rows for the detector, the averager, the quiet threshold and offset, range changes, power-up, the Schmitt trigger, the decision delay's spread, glitches on every chain bench and the model's fitted hold, with the preamp core extracted, and the stealing-pair and detector faults |
+| `signoff/uluwa_preamp.toml` | analog | DRC, LVS and extraction of the drawn core, the locked gm rows in `signoff/uluwa_preamp.limits.toml` on the extracted core, the rule margins, the wiring symmetry and the layout fault |
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands on the open list in `signoff/pending`, which CI
@@ -220,29 +229,30 @@ packages first and then calls `make test`.
 
 | Target | Runs | Time |
 |---|---|---|
-| `make pattern` | the whole frame on transistors, both ranges, three corners | about 37 CPU minutes a 10 kb/s run, 7 a 100 kb/s run |
+| `make pattern` | the whole frame on transistors, both ranges, 100 mV and 0.5 V, three corners | about 42 CPU minutes a 10 kb/s run, 7 a 100 kb/s run, two jobs at a time |
 | `make ber` | the model's bit errors, both ranges, three corners | see `doc/ber_record.rst` |
 | `make plots` | gm and delay against common mode for the datasheet | about 3 CPU minutes |
 | `make picture` | the layout picture | seconds |
 
 ## Run time
 
-The last `.ci/run` on a clean clone (commit f0f3760, 8 cores, an empty
-HOME) took 42.7 minutes of wall time and 202 CPU minutes (12,019 s user
-and 103 s system). Two 10 kb/s frame runs of `make pattern`, and for its
-last minutes `make ber`, shared the machine with it, so both figures are
-inflated by the contention. The clean runs of f6555d1 and 5dc07e9 before
-the present circuit took 28.1 and 25.2 minutes and 155 and 141 CPU
-minutes, and since then each 10 kb/s chain run gained a shooting run of
-about half a minute and the chain gained two small catch devices and a
-start-up circuit. By the 202 CPU minutes, a 2-core machine would need
-about 100 minutes, within the 120-minute limit. Every ngspice run has one
-thread. The longest single runs are the model bench at the typical corner
-(about 8.5 minutes, most of it the two 100 mV chain runs of the
-comparison), the 10 kb/s chain runs (6 to 7 minutes each),
-range_quiet_start (6.5 minutes a corner) and the 10 kb/s detector bench
-(5.5 minutes a corner). The detector fault reruns the model bench at the
-three corners.
+The last `.ci/run` on a clean clone (commit 6a3d556, 8 cores, an empty
+HOME, nothing else running) took 37.9 minutes of wall time and 214 CPU
+minutes (12,769 s user and 102 s system). That is over the aims of 30
+minutes and about 200 CPU minutes, and it stands open in `signoff/pending`
+(ci_time). By its CPU time, a 2-core machine would need about 107 minutes,
+close to the 120-minute limit. The run of f0f3760 before it, with other
+runs sharing the machine, took 42.7 minutes and 202 CPU minutes, and both
+gave the same `values.csv` in both configurations. The clean runs of
+f6555d1 and 5dc07e9, before the present circuit, took 28.1 and 25.2
+minutes and 155 and 141 CPU minutes. Every ngspice run has one thread. The
+longest single runs are the model bench at the typical corner (about 13
+minutes, most of it the two 100 mV chain runs of the comparison), the
+10 kb/s chain runs (7.5 to 8.5 minutes each, a shooting run included),
+range_quiet_start (7 minutes a corner) and the 10 kb/s detector bench
+(6 minutes a corner), each read from its folder's file times with eight
+runs side by side. The detector fault reruns the model bench at the three
+corners.
 
 ## Layout of the repository
 
@@ -253,6 +263,6 @@ three corners.
 | `benches/` | ngspice decks, one a bench, and shared fixtures (coil model, generated envelopes) |
 | `uluwa/` | Python package: envelope PWL, dout measurement, bit-error count and the frame record |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `layout/` | klayout.db script of the preamp core, its picture, finger merging for the chain and the rule-margin script |
+| `layout/` | klayout.db script of the preamp core, its picture, finger merging for the chain, the rule-margin script and the wiring-symmetry script |
 | `signoff/` | sign-off configurations, the copied locks, the crossings configuration and the open list |
 | `doc/` | datasheet, design review table, design notes, the frame and bit-error records, the datasheet's plots and their scripts (`doc/plots/`) |
