@@ -47,7 +47,8 @@ core extracted finger by finger. Offsets are the mean minus and plus three
 sigma of 30 fixed-seed mismatch samples at the typical corner. Both
 configurations gave SIGNOFF PASS, with every row met. `signoff/pending`
 still lists the project's open items that no row of the run judges (a plan
-deviation, the crossings and a stretch case) and one tool note.
+deviation, the crossings, a stretch case and the run time) and one tool
+note.
 
 Locked rows of the specification, whole chain with the core extracted:
 
