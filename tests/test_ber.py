@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from figures import figures
 from synthetic import HALF_BIT, KNOWN_ANSWER, VDD, rise_fall_delays, synthetic_dout, wrdata_text
 from uluwa.ber import count_bit_errors, decode_manchester, read_bits_file
 from uluwa.measure import MeasureError
@@ -41,11 +42,6 @@ def run_ber(folder, *arguments, vdd="1.2"):
         environment["SIGNOFF_VDD"] = vdd
     command = [sys.executable, "-m", "uluwa.ber", "--rate", "10e3"]
     return subprocess.run(command + list(arguments), cwd=ROOT, env=environment, capture_output=True, text=True)
-
-
-def figures(stdout):
-    pairs = (line.split(" = ") for line in stdout.splitlines() if " = " in line)
-    return {name: float(value) for name, value in pairs}
 
 
 # DECODING

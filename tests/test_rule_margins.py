@@ -4,6 +4,8 @@ import sys
 
 import pytest
 
+from figures import figures
+
 db = pytest.importorskip("klayout.db")
 
 SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout", "rule_margins.py")
@@ -25,15 +27,6 @@ def write_layout(path, shapes):
 
 def run(path, *extra):
     return subprocess.run([sys.executable, SCRIPT, str(path), *extra], capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 def tie(x0, y0):

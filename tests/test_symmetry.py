@@ -4,6 +4,8 @@ import sys
 
 import pytest
 
+from figures import figures
+
 SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout", "symmetry.py")
 
 NETS = ["top_left", "top_right", "top_left_mid_sw", "top_right_mid_sw", "bottom_left", "bottom_right",
@@ -24,15 +26,6 @@ def grounded(value="1e-15"):
 
 def run(path):
     return subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 # FIGURES
