@@ -97,7 +97,7 @@ PLOT_CORNERS := tt_27c_1v20,ss_0c_1v08,ff_70c_1v32
 plots: layout model
 	-signoff sim $(CONFIG) delay --corner $(PLOT_CORNERS)
 	-signoff sim $(CONFIG) gm --corner $(PLOT_CORNERS)
-	-signoff sim $(CONFIG) model --corner $(PLOT_CORNERS)
+	-signoff sim $(CONFIG) model_fit --corner $(PLOT_CORNERS)
 	$(PYTHON) -m pip install --quiet '.[plot]'
 	$(PYTHON) doc/plots/delay_vs_cm.py
 	$(PYTHON) doc/plots/gm_vs_cm.py

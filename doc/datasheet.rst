@@ -224,11 +224,11 @@ figure has three values they are tt_27c_1v20, ss_0c_1v08 and ff_70c_1v32.
    * - Input-stage gm at the common mode of the 100 mV runs (about 38 mV), tt
      - 591 nS
      - 4.30 uS
-     - CI, model bench fit, extracted core
+     - CI, model_fit bench, extracted core
    * - Preamp input noise over the model's bandwidth (estimate from .noise)
      - 1.18, 1.08, 1.30 mV rms
      - 0.86, 0.81, 0.90 mV rms
-     - CI, model bench, extracted core
+     - CI, model_fit bench, extracted core
 
 The plan aimed at a decision delay of 2 us and 0.2 us. The core reaches
 about twice that at 10 kb/s and four to five times at 100 kb/s, and the
@@ -309,8 +309,8 @@ The curves were made on the circuit of commit f0f3760.
 .. figure:: hold_vs_amplitude.png
 
    Detector hold against the carrier peak at rf_in, transistor points from
-   the model bench's bursts and the model's fitted curve (signoff sim model,
-   extracted core).
+   the fit's detector bursts and the model's fitted curve (signoff sim
+   model_fit, extracted core).
 
 .. figure:: ber_vs_amplitude.png
 

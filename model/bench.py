@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -66,12 +67,7 @@ def transistor_segment(site, name):
     return segment_delay(time, dout, start, RATES[name], site["vdd"])
 
 
-def main():
-    site = corner()
-    parameters = fit_model(site)
-    cards = model_cards(parameters, site["vdd"])
-
-    # FITTED FIGURES
+def print_fitted(parameters):
     for name, rate in (("slow", "10k"), ("fast", "100k")):
         block = parameters[name]
         hold_100mv = hold_curve(0.1, block["hold_quiet"], block["gain"], block["knee"])
@@ -90,6 +86,20 @@ def main():
         print(f"step_delay_{rate}_us = {0.5 * (block['step_rise'] + block['step_fall']) * 1e6:.4g}")
         print(f"noise_{rate}_uv = {block['noise'] * 1e6:.4g}")
     print(f"hysteresis_mv = {parameters['schmitt']['hysteresis'] * 1e3:.4g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the envelope model at the corner and run it on the pattern.")
+    parser.add_argument("--fit", action="store_true",
+                        help="stop after the fitted figures, before the model and transistor chain runs")
+    arguments = parser.parse_args()
+
+    site = corner()
+    parameters = fit_model(site)
+    print_fitted(parameters)
+    if arguments.fit:
+        return 0
+    cards = model_cards(parameters, site["vdd"])
 
     # MODEL ON THE PATTERN SEGMENT
     errors = []

@@ -11,7 +11,7 @@ def main():
     plt = runs.pyplot()
     figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.2), dpi=100)
     for corner in runs.CORNERS:
-        parameters = json.loads(runs.run_file("model", corner, "parameters.json").read_text())
+        parameters = json.loads(runs.run_file("model_fit", corner, "parameters.json").read_text())
         color = runs.COLORS[corner]
         for axis, (name, _) in zip(axes, RANGES):
             block = parameters[name]
@@ -25,7 +25,7 @@ def main():
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7, loc="upper left")
     runs.save(figure, "Detector hold against carrier amplitude (points: transistors, lines: model fit)",
-              runs.caption("model"), "hold_vs_amplitude.png")
+              runs.caption("model_fit"), "hold_vs_amplitude.png")
 
 
 if __name__ == "__main__":

@@ -185,7 +185,10 @@ bursts for hold against amplitude, rise and fall, AC for the averager,
 DC sweeps and two step sizes for the preamp's gm, limits, swing and lag,
 and `.noise` for its input noise. It then runs the model on the chain's
 pattern in both ranges, and at the typical process the two 100 mV chain
-benches on transistors, and prints delay_error_pct for model_delay.
+benches on transistors, and prints delay_error_pct for model_delay. Bench
+`model_fit` runs the same fit alone (`model/bench.py --fit`) for the fitted
+rows at the three corners, so the model bench, whose transistor runs take
+most of its ten minutes, runs at the typical corner only.
 `make ber` runs the model over 2000 random bits a range with its noise
 (an estimate from `.noise`) and fixed seeds, from 20 mV to 500 mV peak, and
 writes `doc/ber_record.rst` and `doc/ber_vs_amplitude.png`.
