@@ -162,7 +162,9 @@ Every run is within the 10% limit. The 100 kb/s runs at ff_70c_1v32 and
 Characteristics
 ---------------
 
-Figures marked CI come from the clean-clone run of commit f0f3760. Where a
+Figures marked CI come from the clean-clone run of commit 77a238d, which
+gave the same figures as the runs of f0f3760 and c683e05 on the same
+circuit. Where a
 figure has three values they are tt_27c_1v20, ss_0c_1v08 and ff_70c_1v32.
 
 .. list-table::
@@ -293,7 +295,9 @@ Area
 Curves
 ------
 
-The curves were made on the circuit of commit f0f3760.
+The curves were made on the circuit of commit f0f3760, which 77a238d
+keeps. The hold curve was drawn again from a model_fit run on the tree of
+c683e05.
 
 .. figure:: gm_vs_cm.png
 

@@ -770,14 +770,43 @@ Frame runs ran out of memory
 
 Sign-off run over its time aim again
    The clean-clone run of 6a3d556 took 37.9 minutes and 214 CPU minutes,
-   against 28.1 minutes and 155 CPU minutes for f6555d1. Read from the
-   file times of each run folder, the 10 kb/s chain runs went from about
-   6.5 to 7.5 to 8.5 minutes and the 100 kb/s ones from about 2.6 to 3 to
-   4 minutes. The shooting run of the 10 kb/s benches explains part of the
-   first. We expect the smaller hold capacitor, whose carrier ripple now
-   reaches further, and the new nodes of the start-up circuit and the
-   hold-offs to explain the rest, but we have not timed them one by one.
-   The run stands open as ci_time.
+   and that of b82bf82 32.9 minutes and 185 CPU minutes, against 28.1
+   minutes and 155 CPU minutes for f6555d1. We ran rx10k_100mv and
+   rx100k_100mv at tt_27c_1v20 on four trees side by side (signoff sim,
+   extracted core, eight runs on eight cores, wall time of each run).
+
+   ======== ============ ============= =================================
+   Commit   rx10k_100mv  rx100k_100mv  Change
+   ======== ============ ============= =================================
+   f6555d1  278 s        154 s
+   e419e4a  317 s        164 s         catch devices, hold-off, new core
+   d04832c  381 s        168 s         shooting run at 10 kb/s
+   b82bf82  402 s        175 s         start-up kick, power-up timer
+   ======== ============ ============= =================================
+
+   Every analysis took the same number of time points on all four trees,
+   so the smaller hold capacitor added none, against what we expected. The
+   added devices and the larger extracted core raise the cost of each
+   point. A copy of the b82bf82 rx10k_100mv deck with ngspice's rusage
+   after each analysis spent 19 s on the amplitude pre-runs, 58 s on the
+   chip pair, 56 s on the shooting run and 224 s on the pattern.
+
+   The wall time had a second cause. The detector fault reran
+   model_hold_100mv_10k, whose figure came from the model bench, and at
+   tt_27c_1v20 that bench also runs the two transistor chains of
+   model_delay. The fault's run took 600 s after 22.5 minutes of rows,
+   most of it with one core busy. The fitted rows now read a bench of their
+   own, model_fit, which runs the fit alone (model/bench.py --fit, about
+   two minutes a corner), and the model bench runs at tt_27c_1v20 only,
+   for model_delay. The fault's run fell to 217 s, and the clean-clone run
+   of c683e05 took 27.2 minutes and 183 CPU minutes with the same
+   figures.
+
+   In that run fewer than eight runs were busy for the last 100 s of the
+   rows, while the fit's three runs, whose rows came last, finished. With
+   them ahead of the short benches' rows (77a238d) that
+   tail fell to 70 s, but the run took 28.3 minutes and 190 CPU minutes,
+   because the same benches took 6% more CPU time than in the run before.
 
 The 100 kb/s detector figures carried the 10 kb/s parked level
    The detector bench ran both ranges in one deck, and the 100 kb/s

@@ -297,8 +297,9 @@ Figures at the typical corner
 -----------------------------
 
 All figures are from tt_27c_1v20, in the sign-off run that CI made of
-commit f0f3760 (`signoff run signoff/uluwa.toml`), with the preamp core
-extracted and the other blocks as schematics.
+commit 77a238d (`signoff run signoff/uluwa.toml`), with the preamp core
+extracted and the other blocks as schematics. The run of f0f3760, on the
+same circuit, gave the same figures.
 
 .. list-table::
    :header-rows: 1

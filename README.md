@@ -35,10 +35,11 @@ that core extracted.
 ## Results
 
 All figures come from the sign-off run that `.ci/run` made of commit
-f0f3760 on a clean clone (`signoff run` on both configurations, copied
-from its `spec/values.csv` and the run logs of its benches). The run of
-6a3d556, whose circuit is the same, gave the same `values.csv`. The frame and bit-error records come
-from `make pattern` and `make ber`, as the sections below say.
+77a238d on a clean clone (`signoff run` on both configurations, copied
+from its `spec/values.csv` and the run logs of its benches). The runs of
+f0f3760, 6a3d556, b82bf82 and c683e05 had the same circuit and gave the
+same figures. The frame and bit-error records come from `make pattern` and
+`make ber`, as the sections below say.
 Every bench of `signoff/uluwa.toml` simulates the drawn preamp core
 extracted (capacitance only, parallel fingers merged) with the other blocks
 as schematics. The sign-off table marks those rows "schematic", because the
@@ -47,8 +48,7 @@ core extracted finger by finger. Offsets are the mean minus and plus three
 sigma of 30 fixed-seed mismatch samples at the typical corner. Both
 configurations gave SIGNOFF PASS, with every row met. `signoff/pending`
 still lists the project's open items that no row of the run judges (a plan
-deviation, the crossings, a stretch case and the run time) and one tool
-note.
+deviation, the crossings and a stretch case) and one tool note.
 
 Locked rows of the specification, whole chain with the core extracted:
 
@@ -188,7 +188,7 @@ pattern in both ranges, and at the typical process the two 100 mV chain
 benches on transistors, and prints delay_error_pct for model_delay. Bench
 `model_fit` runs the same fit alone (`model/bench.py --fit`) for the fitted
 rows at the three corners, so the model bench, whose transistor runs take
-most of its ten minutes, runs at the typical corner only.
+most of its eleven minutes, runs at the typical corner only.
 `make ber` runs the model over 2000 random bits a range with its noise
 (an estimate from `.noise`) and fixed seeds, from 20 mV to 500 mV peak, and
 writes `doc/ber_record.rst` and `doc/ber_vs_amplitude.png`.
@@ -235,28 +235,31 @@ packages first and then calls `make test`.
 |---|---|---|
 | `make pattern` | the whole frame on transistors, both ranges, 100 mV and 0.5 V, three corners | about 42 CPU minutes a 10 kb/s run, 7 a 100 kb/s run, two jobs at a time |
 | `make ber` | the model's bit errors, both ranges, three corners | see `doc/ber_record.rst` |
-| `make plots` | gm and delay against common mode for the datasheet | about 3 CPU minutes |
+| `make plots` | gm and delay against common mode, and the detector hold against amplitude, for the datasheet | about 8 CPU minutes, by the times of its three benches in the CI run of 77a238d |
 | `make picture` | the layout picture | seconds |
 
 ## Run time
 
-The last `.ci/run` on a clean clone (commit 6a3d556, 8 cores, an empty
-HOME, nothing else running) took 37.9 minutes of wall time and 214 CPU
-minutes (12,769 s user and 102 s system). That is over the aims of 30
-minutes and about 200 CPU minutes, and it stands open in `signoff/pending`
-(ci_time). By its CPU time, a 2-core machine would need about 107 minutes,
-close to the 120-minute limit. The run of f0f3760 before it, with other
-runs sharing the machine, took 42.7 minutes and 202 CPU minutes, and both
-gave the same `values.csv` in both configurations. The clean runs of
-f6555d1 and 5dc07e9, before the present circuit, took 28.1 and 25.2
-minutes and 155 and 141 CPU minutes. Every ngspice run has one thread. The
-longest single runs are the model bench at the typical corner (about 13
-minutes, most of it the two 100 mV chain runs of the comparison), the
-10 kb/s chain runs (7.5 to 8.5 minutes each, a shooting run included),
-range_quiet_start (7 minutes a corner) and the 10 kb/s detector bench
-(6 minutes a corner), each read from its folder's file times with eight
-runs side by side. The detector fault reruns the model bench at the three
-corners.
+The last `.ci/run` on a clean clone (commit 77a238d, 8 cores, an empty
+HOME, nothing else running) took 28.3 minutes of wall time and 190 CPU
+minutes (11,294 s user and 108 s system), within the aims of 30 minutes
+and about 200 CPU minutes. By its CPU time, a 2-core machine would need
+about 95 minutes against the 120-minute limit. Every ngspice run has one
+thread. In `signoff run signoff/uluwa.toml` the rows took 1448 s, with all
+eight cores busy until the last 70 s, and the three faults 219 s.
+
+The run of c683e05 before it, with the same benches in another order,
+took 27.2 minutes and 183 CPU minutes. The same circuit took 37.9 minutes
+and 214 CPU minutes at 6a3d556, and 32.9 minutes and 185 CPU minutes at
+b82bf82, so the CPU time of one tree moves by up to 15% between runs.
+Most of the wall time that c683e05 saved came from the detector fault,
+which used to rerun the model bench and its transistor runs at the typical
+corner (600 s) and now reruns the fit alone (design notes). The longest
+single runs are the model bench at the typical corner (11.5 minutes, most
+of it the two 100 mV chain runs of the comparison), the 10 kb/s chain runs
+(6.5 to 8.3 minutes each, a shooting run included), range_quiet_start
+(6 minutes a corner) and the 10 kb/s detector bench (5 minutes a corner),
+each read from its folder's file times with eight runs side by side.
 
 ## Layout of the repository
 
