@@ -240,18 +240,20 @@ packages first and then calls `make test`.
 
 ## Run time
 
-The last `.ci/run` on a clean clone (commit 77a238d, 8 cores, an empty
-HOME, nothing else running) took 28.3 minutes of wall time and 190 CPU
-minutes (11,294 s user and 108 s system), within the aims of 30 minutes
-and about 200 CPU minutes. By its CPU time, a 2-core machine would need
-about 95 minutes against the 120-minute limit. Every ngspice run has one
-thread. In `signoff run signoff/uluwa.toml` the rows took 1448 s, with all
-eight cores busy until the last 70 s, and the three faults 219 s.
+The clean-clone `.ci/run` of commit 77a238d (8 cores, an empty HOME,
+nothing else running), whose figures the README gives, took 28.3 minutes
+of wall time and 190 CPU minutes (11,294 s user and 108 s system), within
+the aims of 30 minutes and about 200 CPU minutes. By its CPU time, a
+2-core machine would need about 95 minutes against the 120-minute limit.
+Every ngspice run has one thread. In `signoff run signoff/uluwa.toml` the
+rows took 1448 s, with all eight cores busy until the last 70 s, and the
+three faults 219 s. The last run, of 64e386b, which changes only the
+documents, took 25.9 minutes and 176 CPU minutes with the same figures.
 
-The run of c683e05 before it, with the same benches in another order,
-took 27.2 minutes and 183 CPU minutes. The same circuit took 37.9 minutes
+The run of c683e05, with the same benches in another order, took 27.2
+minutes and 183 CPU minutes. The same circuit took 37.9 minutes
 and 214 CPU minutes at 6a3d556, and 32.9 minutes and 185 CPU minutes at
-b82bf82, so the CPU time of one tree moves by up to 15% between runs.
+b82bf82, so the CPU time of one tree moves by up to 20% between runs.
 Most of the wall time that c683e05 saved came from the detector fault,
 which used to rerun the model bench and its transistor runs at the typical
 corner (600 s) and now reruns the fit alone (design notes). The longest
