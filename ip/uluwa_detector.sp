@@ -1,7 +1,9 @@
 .subckt uluwa_detector vdd vss rf_in hold fast fast_b nbias ncasc pbias pcasc
 * COUPLING
-* 2.9 pF, large against the diodes' own capacitance on X
-xcouple rf_in x cap_cmim w=44u l=44u
+* 2.9 pF, large against the diodes' own capacitance on X. Top plate on X
+* and the Metal5 bottom plate on the driven rf_in, so that the bottom
+* plate's 20 fF to substrate does not load X.
+xcouple x rf_in cap_cmim w=44u l=44u
 
 * CLAMP M1 AND ITS REPLICA
 * Replica and clamp share one finger geometry, so the clamp's reverse
@@ -25,8 +27,9 @@ xseriessource seriesgate pbias vdd vdd sg13_lv_pmos w=0.5u l=5u
 xseriessourcesw seriesmid pbias vdd vdd sg13_lv_pmos w=4.5u l=5u ng=9
 xseriesswitch seriesgate fast_b seriesmid vdd sg13_lv_pmos w=0.3u l=1u
 xseriesreplica seriesgate seriesgate x vss sg13_lv_nmos w=0.5u l=0.5u
-* 0.49 pF, ten times the gate load, so the gate follows X closely
-xgatecouple x seriesgate cap_cmim w=18u l=18u
+* 0.49 pF, ten times the gate load, so the gate follows X closely. The
+* bottom plate goes on X, which the coupling capacitor drives.
+xgatecouple seriesgate x cap_cmim w=18u l=18u
 * 20 fingers of 0.5u by 0.5u to keep X's load small
 xseries x seriesgate hold vss sg13_lv_nmos w=10u l=0.5u ng=20
 
