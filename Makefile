@@ -1,6 +1,10 @@
 CONFIG := signoff/uluwa.toml
 CORNER := tt_27c_1v20
-PYTHON := python3
+# Everything runs from a virtual environment under build/. The benches'
+# post scripts call python3, so its bin folder comes first on the path.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 # The kit's PCells write a scratch module under TMPDIR, so each tree keeps
 # its own. Two layout builds sharing /tmp broke one of them.
 KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -113,4 +117,5 @@ patterns:
 	$(PYTHON) -m uluwa.pattern --hex C5A9 --preamble 26 --rate 100e3 --lead 2 --tail 1 > benches/fixtures/pattern_frame_100k.sp
 
 install:
-	$(PYTHON) -m pip install --quiet '.[test]'
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check '.[test]'

@@ -222,14 +222,19 @@ make
 make test
 ```
 
-`make` installs the `uluwa` package (Manchester envelopes, the dout
-measurement and the bit-error count), draws and extracts the preamp core,
+`make` creates a virtual environment in `build/venv` with `python3 -m
+venv` and installs the `uluwa` package into it (Manchester envelopes, the
+dout measurement and the bit-error count). Every target runs its Python
+from there, the benches' scripts included, because a Debian python3
+refuses a pip install outside a virtual environment. On Debian the
+`python3-venv` package provides the module. `make` then draws and extracts the preamp core,
 compiles the envelope model, and runs the whole chain
 at the typical corner on the pattern segment (rx10k_100mv), printing its
 half-bit errors and pulse-width distortion. `make test` runs what CI runs:
 it installs the Python packages, then runs pytest, `signoff run` on each
 configuration and prints the open list. `.ci/run` installs the system
-packages first and then calls `make test`.
+packages first (`python3-venv` among them) and then calls `make test`. It
+passes with an empty HOME.
 
 | Target | Runs | Time |
 |---|---|---|
