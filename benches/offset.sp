@@ -5,14 +5,15 @@ vdd vdd 0 {vdd}
 * iteration limits raised for the DC sweeps
 .option itl1=1000 itl2=1000
 
-* BIAS, PREAMP AND SCHMITT LOAD
+* BIAS AND PREAMP
 * One copy serves both ranges, so a mismatch sample is the same die in both.
+* No Schmitt on out. Its gates draw no DC current, and its regenerative flip
+* in the sweep stopped four of 30 samples at ff with "timestep too small".
 iref vdd nbias 50n
 vfast fast_drive 0 {fastlevel*vdd}
 rfast fast_drive fast 10k
 xbias vdd 0 nbias fast fast_b ncasc pbias pcasc uluwa_bias
 xpreamp vdd 0 inp inn out fast fast_b nbias ncasc pbias pcasc uluwa_preamp
-xschmitt vdd 0 out dout fast nbias ncasc uluwa_schmitt
 
 * INPUTS
 * The differential input vd is split evenly about the common mode. For the
@@ -57,15 +58,25 @@ foreach rate 10k 100k
     dc vdiff $&start 25m 0.2m
 
     * The first rising crossing is interpolated here, since meas would print
-    * its own figures. Counting the points below half fails where the
-    * Schmitt flip leaves a false point after the crossing, as in one ss
-    * sample. An output that never crosses leaves an index out of range, and
-    * the run fails. A second, finer sweep would cost more than it saves,
-    * since the operating point at the start of each sweep dominates.
+    * its own figures. The search stops at the sweep's last point, because
+    * ngspice clamps an index out of range with a warning and would loop for
+    * ever. A sweep that ends early or never crosses fails the run. A second,
+    * finer sweep would cost more than it saves, since the operating point at
+    * the start of each sweep dominates.
     let y = v(out) - half
+    let points = length(y)
     let k = 0
-    while y[k] < 0
+    let found = 0
+    while k < points
+      if y[k] >= 0
+        let found = 1
+        break
+      end
       let k = k + 1
+    end
+    if found < 1 | k < 1
+      echo "ERROR: out does not cross VDD/2 in the sweep, $case common mode, $rate"
+      quit 1
     end
     let k = k - 1
     let vos_mv = 1000*(v(vd)[k] - y[k]*(v(vd)[k+1] - v(vd)[k])/(y[k+1] - y[k]))
