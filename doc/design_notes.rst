@@ -1888,6 +1888,48 @@ Mismatch records of the 100 kb/s chain
    An earlier record of five samples each on the schematic gave 1.1% to
    3.9% and 5.0% to 6.6%.
 
+Offset sweeps stalled at ff
+   At ff_70c_1v32 with 30 mismatch samples, samples 3, 11, 19 and 27 of
+   the offset bench stopped their DC sweep with "timestep too small" where
+   the Schmitt trigger on out flipped. In sample 19 the crossing lay beyond
+   the failed point, and the search for it ran past the end of the vector.
+   ngspice clamps an index out of range with a warning instead of failing,
+   so the loop never ended and wrote 233 MB of warnings in six minutes.
+
+   * The bench now has no Schmitt trigger on out. Its gates draw no DC
+     current, so the sweep needs no load there.
+   * Every search is bounded by its vector's length. A sweep that ends
+     early or never crosses half the supply prints an error and fails the
+     run.
+
+   We recorded one 30-sample run at each of the two extreme corners,
+   outside CI (``signoff sim signoff/uluwa.toml offset --corner CORNER
+   --samples 30``), with the bias leaf and the core extracted. Every sample
+   gave all eight offsets.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Worst 10 kb/s row, 3 sigma
+        - Worst 100 kb/s row, 3 sigma
+        - offset_quiet_10k, 3 sigma
+        - CPU time
+      * - ss_0c_1v08
+        - 6.57 mV (low)
+        - 3.66 mV (mid)
+        - 6.68 mV
+        - 504 s
+      * - ff_70c_1v32
+        - 7.06 mV (low)
+        - 3.73 mV (high)
+        - 6.96 mV
+        - 467 s
+
+   offset_quiet_10k holds at tt_27c_1v20 in CI. At ff it has 0.04 mV of
+   room against its 7 mV bound, so a change to the preamp's input pairs or
+   the bias leaf needs this record run again.
+
 Decision delay
 --------------
 
@@ -1994,6 +2036,20 @@ Bit-error record
    up at tt and ss and from 50 mV up at ff, in both ranges. The ff
    transistor run at 50 mV and 100 kb/s still loses one half-bit
    (stretch_50mv).
+
+The fault's slicer fit stalled at ff
+   The clean-clone run of 4cd926f did not catch detector_replica_to_vss.
+   With the faulty detector the fit put the slicer's common mode at 18 mV,
+   and at ff_70c_1v32 its DC sweep and its step run both stopped with
+   "timestep too small, trouble with node nbias" where the Schmitt trigger
+   flipped. The fit bench then failed instead of reporting the low hold.
+   The preamp and slicer decks of the fit fed nbias from the bare 50 nA
+   source, with none of the receiver's pin loads. They now carry the
+   estimated wire loads of ip/uluwa.sp on iref, fast, out and dout. The
+   same slicer deck then ran in 15 s instead of stopping after 40 s, and
+   the faulty fit at ff_70c_1v32 gave hold_100mv_10k_mv = 28.5 against
+   the row's 50 mV (``signoff sim signoff/uluwa.toml model_fit --corner
+   ff_70c_1v32`` on a patched copy, detector as a schematic).
 
 Wake frame
 ----------

@@ -286,13 +286,19 @@ def fit_detector(figures, work):
 
 # PREAMPLIFIER AND SCHMITT
 
+# The receiver's estimated wire loads on the pins that these decks share
+# with it. On the bare 50 nA source, nbias stalled the ff sweep and step
+# where the Schmitt trigger flips (timestep too small).
 def preamp_fixture(site, level, common_mode, out_line):
     return f"""{cell_includes(site)}.param fastlevel={level}
 vdd vdd 0 {{vdd}}
 vreference reference 0 {{vdd}}
 iiref reference nbias dc 50n
+cwire_iref nbias 0 10f
 vfast fast_drive 0 {{fastlevel*vdd}}
 rfast fast_drive fast 10k
+cwire_fast fast 0 10f
+cwire_out out 0 3f
 xbias vdd 0 nbias fast fast_b ncasc pbias pcasc uluwa_bias
 xpreamp vdd 0 inp inn out fast fast_b nbias ncasc pbias pcasc uluwa_preamp
 {out_line}
@@ -337,7 +343,8 @@ def slicer_deck(site, level, common_mode, rate):
     """Free output into the Schmitt trigger: gain, swing, and ideal steps of fixed overdrive."""
     free = preamp_fixture(site, level, common_mode,
                           "xschmitt vdd 0 out dout fast nbias ncasc uluwa_schmitt\n"
-                          "vloadsupply loadsupply 0 {vdd}\nxload load dout loadsupply 0 sg13g2_inv_1")
+                          "vloadsupply loadsupply 0 {vdd}\nxload load dout loadsupply 0 sg13g2_inv_1\n"
+                          "cwire_dout dout 0 10f")
     half = 0.5 / rate
     first, second, stop = half, 3 * half, 5 * half
     step = (f".param overdrive={STEP_OVERDRIVE:g}\n"
