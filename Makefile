@@ -5,9 +5,9 @@ CORNER := tt_27c_1v20
 VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
-# The kit's PCells write a scratch module under TMPDIR, so each tree keeps
-# its own. Two layout builds sharing /tmp broke one of them.
-KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCells write a scratch module under TMPDIR, so each leaf keeps
+# its own folder in the tree. Two layout builds sharing /tmp broke one of them.
+KLAYOUT = mkdir -p build/tmp_$(1) && TMPDIR=$(CURDIR)/build/tmp_$(1) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all chain test pytest signoff pending patterns pattern ber install layout model picture plots
 
@@ -64,12 +64,16 @@ pending:
 	@cat signoff/pending
 
 # LAYOUT
-# The GDS is built from the script, never committed.
-layout:
-	mkdir -p build/tmp
-	$(KLAYOUT) -r layout/preamp.py
-	signoff extract signoff/uluwa_preamp.toml uluwa_preamp
-	$(PYTHON) layout/merge_fingers.py build/extracted/uluwa_preamp.spice build/extracted/uluwa_preamp.merged.spice
+# The GDS is built from the script, never committed. Each leaf is drawn,
+# extracted by its own configuration and merged finger by finger.
+LEAVES := preamp detector bias schmitt
+
+layout: $(LEAVES:%=layout-%)
+
+layout-%:
+	$(call KLAYOUT,$*) -r layout/$*.py
+	signoff extract signoff/uluwa_$*.toml uluwa_$*
+	$(PYTHON) layout/merge_fingers.py build/extracted/uluwa_$*.spice build/extracted/uluwa_$*.merged.spice
 
 # ENVELOPE MODEL
 model:
@@ -90,7 +94,7 @@ ber-%:
 	signoff sim $(RECORDS) ber --corner $* --out build/signoff/uluwa_records.sim.ber.$*
 
 picture: layout
-	$(KLAYOUT) -r layout/preamp_png.py
+	$(call KLAYOUT,picture) -rd leaves="$(LEAVES)" -r layout/picture.py
 
 # DATASHEET PLOTS
 # One signoff sim a bench runs the three corners into one folder, which the

@@ -7,12 +7,10 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GRID = 0.005
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "Substrate": (40, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+          "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+          "Substrate": (40, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 PIN, TEXT = 2, 25
 
 # Metals from the bottom, each with the via to the next one up and the pad
@@ -31,11 +29,15 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def microns(text):
-    return float(text.rstrip("u"))
-
-
 # NETLIST
+def read_ports(name):
+    with open(os.path.join(ROOT, "ip", name + ".sp")) as handle:
+        for line in handle:
+            if line.lower().startswith(".subckt"):
+                return line.split()[2:]
+    sys.exit("ip/%s.sp holds no subcircuit" % name)
+
+
 def read_devices(name):
     """Devices of ip/NAME.sp as dicts of name, model, nets and sizes, in file order."""
     devices = []
@@ -44,7 +46,7 @@ def read_devices(name):
             fields = line.split()
             if not fields or not fields[0].startswith("x"):
                 continue
-            sizes = {k: (microns(v) if k in ("w", "l") else int(v)) for k, v in re.findall(r"(\w+)=(\S+)", line)}
+            sizes = {k: (float(v.rstrip("u")) if k in ("w", "l") else int(v)) for k, v in re.findall(r"(\w+)=(\S+)", line)}
             nets = [f for f in fields[1:] if "=" not in f]
             model = nets.pop()
             devices.append({"name": fields[0][1:], "model": model, "nets": nets, **sizes})
@@ -126,8 +128,7 @@ class Leaf:
 
     def strap(self, layer, points, width):
         """A straight strap of a given width through points along one axis."""
-        xs, ys = [p[0] for p in points], [p[1] for p in points]
-        half = width / 2
+        xs, ys, half = [p[0] for p in points], [p[1] for p in points], width / 2
         self.box(layer, min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)
 
     def tap(self, kind, x0, y0, x1, y1):
