@@ -9,8 +9,9 @@ xpreamp vdd vss sig thr out fast fast_b iref ncasc pbias pcasc uluwa_preamp
 xschmitt vdd vss out dout fast iref ncasc uluwa_schmitt
 
 * ESTIMATED WIRE LOADS
-* Routing estimates for the floorplan of the macro, about 0.1 fF/um. They go
-* when the layout is extracted.
+* Estimates of the wiring between the blocks, about 0.1 fF/um on the
+* planned floorplan. The drawn leaves carry their own wiring in their
+* extraction. These stay until the macro is assembled and extracted.
 cwire_hold hold vss 5f
 cwire_sig sig vss 3f
 cwire_thr thr vss 5f
