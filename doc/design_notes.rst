@@ -1047,6 +1047,94 @@ Extracted chain missed pulse width at ss
    and pwd_500mv_10k 8.4% at ss. The sign-off run gives the figures of
    every corner (README).
 
+Drawn leaves
+------------
+
+The detector, the bias block and the Schmitt trigger are drawn by short
+scripts (layout/detector.py, layout/bias.py, layout/schmitt.py) that read
+their devices and nets from ip/ and share layout/leaf.py for PCell
+placement, gate bars, via stacks, ties and ports. Each leaf has its own
+configuration of kind analog with DRC, LVS, one row on the leaf and the
+kick rows below. ``make layout`` draws every leaf, extracts it with its own
+configuration and merges its fingers, and signoff/uluwa.toml lists the
+merged netlists, so every chain and block bench simulates the four drawn
+leaves extracted. The averager is still a schematic.
+
+* Bias. The 22 NMOS units of 80 um and two dummies stand in one column at
+  a 1.4 um pitch, each device with its centroid at the centre. The PMOS
+  units are twelve copies of the master's unit (w = 0.5 um, l = 5 um) at a
+  6.5 um pitch, one orientation, source on the left, a dummy at each end.
+  The range inverter stands at the left edge. 103.4 um by 57.6 um.
+* Schmitt trigger. Each feedback device sits beside its input stack, and
+  fast runs on a spine at the right edge. in carries 4.9 fF of wiring and
+  mid 11.4 fF. 87.9 um by 31.9 um.
+* Detector. The replica sources and their 9-unit sections are copies of
+  the bias master's PMOS unit at its pitch and orientation, between two
+  dummies. Each replica stands beside its device with the same finger
+  geometry. The bleed units stand one a row, drains at the spine end.
+
+Leaf rows, each from the leaf's own configuration at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_27c_1v20
+     - ss_0c_1v08
+     - ff_70c_1v32
+   * - bias_leaf_unit_current (NMOS and PMOS unit, both ranges)
+     - 4 to 6 nA
+     - 4.98, 5.15 nA
+     - 4.99, 5.10 nA
+     - 4.97, 5.22 nA
+   * - schmitt_leaf_hysteresis (1.08 V, 1.32 V)
+     - 100 to 200 mV
+     - 151, 164 mV
+     - 185, 194 mV
+     - 116, 131 mV
+
+The leaf configurations simulate signoff's own extraction, finger by
+finger. With a merged netlist named in a leaf's configuration, ``signoff
+extract`` copied that file back instead of running Magic, and on a clean
+tree it stopped because the file did not exist yet.
+
+Drawn detector lost steady margin
+   With the first drawn detector the detector benches at ff_70c_1v32 gave
+   detector_chold_100k 2.23 pF against 2.0, and the steady margins 6.72 mV
+   (10 kb/s) and 7.01 mV (100 kb/s) against 7 mV. A copy of the extraction
+   without the wiring capacitors gave 1.97 pF and 7.48 mV at 100 kb/s, so
+   the wiring alone did it. hold carried 97 fF, from tracks along the
+   80 um bleed rows, and bleedmid, which joins hold at 100 kb/s, 172 fF.
+   Without the capacitors of x and seriesgate, hold at 100 mV and 100 kb/s
+   rose from 59.0 mV to 62.7 mV.
+
+   * Attempt 1, the bleed units one a row with their drains joined by a
+     short strap. hold fell to 18.9 fF and bleedmid to 3.7 fF, and
+     detector_chold_100k to 1.994 pF. hold at 100 mV and 100 kb/s fell
+     1.6 mV with the smaller node, and the margins read 6.67 mV and
+     6.58 mV.
+   * Attempt 2, the series gate coupler from 0.49 pF to 1.0 pF. The gate's
+     12 fF to nets other than x then takes a smaller share of X's swing.
+     The margins read 6.96 mV and 6.96 mV.
+   * Attempt 3, the coupler at 1.5 pF (32 um square). The margins read
+     7.03 mV and 7.06 mV, detector_chold_100k 1.995 pF, and hold at
+     525 mV 688 mV at ff.
+
+   The leaf's layout and the coupler are in the tree of f543c13. seriesgate
+   still carries 12 fF to nets other than x, most of it the gate bar over
+   the 20 fingers of M2, the track to its replica source and a short spine,
+   and x 44 fF, of which 28 fF goes to vss.
+
+Kick from the range lines
+   Each leaf's configuration runs layout/kick.py on its extraction. For
+   every sensitive net it takes the wiring capacitance to fast and to
+   fast_b, and prints C_coupling VDD / C_node at 1.32 V, where C_node is
+   the net's wiring and MIM plates. Gate capacitance is left out, so the
+   figure is an upper bound. The rows allow 0.24 mV. Only the switches'
+   own terminals couple, the bleed switch's drain to hold and the PMOS
+   switches' drains to clampgate and seriesgate.
+
 Drawn core symmetry
 -------------------
 
@@ -2083,3 +2171,164 @@ Runs of one bench at several corners
    signoff sim locks and empties the folder of a bench, so corners of one
    bench started side by side stopped each other. make pattern and make ber
    give each run its own --out folder.
+
+CPU ledger
+----------
+
+The ledger holds one line a bench and configuration of a CI run. Each
+figure is the time from the first to the last file of a run's folder in
+the clean-clone run of e55fe84 (8 cores, nothing else running, one ngspice
+thread a run), which stands for its CPU time. That run took 31.4 minutes
+and 219 CPU minutes in all (13,007 s user and 121 s system), with the
+preamp core, the detector, the bias block and the Schmitt trigger drawn
+and extracted and the averager as a schematic. The same benches on the
+preamp core alone took 220 CPU minutes on this machine at 4cd926f, with
+helpers' runs beside them, against 190 CPU minutes on the machine of the
+77a238d run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - tt_27c_1v20
+     - ss_0c_1v08
+     - ff_70c_1v32
+     - Sum
+   * - uluwa, rx10k_100mv
+     - 565 s
+     - 559 s
+     - 562 s
+     - 1686 s
+   * - uluwa, rx10k_500mv
+     - 575 s
+     - 558 s
+     - 521 s
+     - 1654 s
+   * - uluwa, rx10k_50mv
+     - 465 s
+     - 467 s
+     - 468 s
+     - 1400 s
+   * - uluwa, rx100k_100mv
+     - 270 s
+     - 270 s
+     - 260 s
+     - 800 s
+   * - uluwa, rx100k_500mv
+     - 228 s
+     - 241 s
+     - 215 s
+     - 684 s
+   * - uluwa, rx100k_50mv
+     - 201 s
+     - 197 s
+     - 201 s
+     - 599 s
+   * - uluwa, range_quiet_start
+     - 427 s
+     - 448 s
+     - 434 s
+     - 1309 s
+   * - uluwa, range_return
+     - 226 s
+     - 229 s
+     - 227 s
+     - 682 s
+   * - uluwa, detector
+     - 373 s
+     - 381 s
+     - 383 s
+     - 1137 s
+   * - uluwa, detector_fast
+     - 230 s
+     - 238 s
+     - 227 s
+     - 695 s
+   * - uluwa, model (fit, model and two transistor chains)
+     - 828 s
+     -
+     -
+     - 828 s
+   * - uluwa, model_fit
+     -
+     - 143 s
+     - 182 s
+     - 325 s
+   * - uluwa, offset (30 samples)
+     - 514 s
+     -
+     -
+     - 514 s
+   * - uluwa, quiet (30 samples)
+     - 53 s
+     -
+     -
+     - 53 s
+   * - uluwa, delay, idle, gm, schmitt
+     - 93 s
+     - 83 s
+     - 78 s
+     - 254 s
+   * - uluwa, three faults (wall time, make layout included)
+     -
+     -
+     -
+     - 174 s
+   * - uluwa_preamp, gm finger by finger, margins, DRC, LVS, extraction
+     - 
+     -
+     -
+     - about 350 s
+   * - uluwa_detector, uluwa_bias, uluwa_schmitt
+     -
+     -
+     -
+     - about 50 s
+   * - set-up (packages, venv, pytest, make layout, model)
+     -
+     -
+     -
+     - about 150 s
+
+The rows of signoff/uluwa.toml take 210 of the 219 minutes. Drawing the
+three leaves cost the chain nothing that we could measure. rx100k_100mv at
+tt_27c_1v20 took 200 s with the preamp core alone extracted and 197 s with
+all four leaves extracted (``signoff sim`` on copies of the configuration).
+Their own configurations add under a minute.
+
+Estimates for what drawing still adds:
+
+- The averager's configuration, its time constant by AC at three corners
+  with DRC, LVS and extraction, about 1 minute.
+- The averager extracted in every chain and block bench. The preamp core's
+  merged extraction made a 100 kb/s chain run 9% slower (193 s to 211 s),
+  so we expect 5% to 10% on the 210 minutes, 10 to 20 minutes.
+- A configuration of the assembled macro with one 100 kb/s chain run at
+  the typical corner, about 5 minutes, and make layout in each fault,
+  seconds.
+
+With all five blocks drawn the ledger then comes to about 235 to 245 CPU
+minutes, and it does not close under 200.
+
+Cuts that change no figure, taken:
+
+- The fitted rows of the typical corner read the model bench's fit, so
+  model_fit no longer runs there. That saves one fit in the rows and one in
+  the detector fault, about 150 s each.
+- The offset bench lost its Schmitt load (O1). Every offset row at
+  tt_27c_1v20 read within 0.01 mV of the figures of the 77a238d run in the
+  run of 4cd926f. Its 30 samples took 514 s here, against 15 CPU minutes
+  recorded on an earlier machine ("Mismatch" above), so the saving is not
+  measured on one machine.
+
+The fit's slicer deck gained the receiver's pin loads, which also cut its
+run at ff from 40 s to 15 s, but that change moves the fitted figures a
+little and is a fix rather than a cut.
+
+The model bench's transistor runs repeat rx10k_100mv and rx100k_100mv at
+the typical corner, most of its 828 s. signoff gives a figure to one bench,
+and model_delay is a locked row on the model bench, so the comparison
+cannot read the chain benches' runs. The 10 kb/s chains spend most of
+their time on the pattern itself (224 of 357 s in the rusage of an earlier
+run). We found no further cut that leaves every figure as it is, so the
+run time stands on the open list.

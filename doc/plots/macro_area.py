@@ -3,10 +3,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-LEAVES = ["uluwa_bias", "uluwa_detector", "uluwa_averager", "uluwa_schmitt"]
+# Leaves not drawn yet. The other leaves' areas come from their GDS.
+LEAVES = ["uluwa_averager"]
 
 # Footprint of one device: MOS gate plus 0.6 um of source and drain for each
-# finger, cmim plate, rhigh body. Spacing and wiring double the sum.
+# finger, cmim plate, rhigh body. Spacing and wiring double the sum. A bent
+# rhigh counts one leg, so the figure reads low.
 SOURCE_DRAIN = 0.6
 SPACING = 2.0
 SCALE = {"u": 1.0, "n": 1e-3}
