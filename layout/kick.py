@@ -3,7 +3,7 @@ import re
 import sys
 from collections import defaultdict
 
-from symmetry import SymmetryError, read_capacitors
+from symmetry import SymmetryError, read_capacitors, sum_capacitors
 
 # The range lines swing rail to rail once a range change
 AGGRESSORS = "fast,fast_b"
@@ -60,12 +60,7 @@ def main(argv):
         print("kick: %s" % error, file=sys.stderr)
         return 1
 
-    wiring = defaultdict(float)
-    coupling = defaultdict(float)
-    for first, second, value in capacitors:
-        wiring[first] += value
-        wiring[second] += value
-        coupling[frozenset((first, second))] += value
+    wiring, coupling = sum_capacitors(capacitors)
     missing = [net for net in victims + aggressors if net not in wiring]
     if missing:
         print("kick: %s carries no wiring capacitor on %s" % (args.netlist, " ".join(missing)), file=sys.stderr)

@@ -72,6 +72,17 @@ def read_capacitors(path, cell):
     return [item[:3] for item in capacitors]
 
 
+def sum_capacitors(capacitors):
+    """Wiring capacitance on each net, and between each pair of nets."""
+    totals = defaultdict(float)
+    coupling = defaultdict(float)
+    for first, second, value in capacitors:
+        totals[first] += value
+        totals[second] += value
+        coupling[frozenset((first, second))] += value
+    return totals, coupling
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="symmetry.py")
     parser.add_argument("netlist", help="extracted netlist with Magic's wiring capacitors")
@@ -79,12 +90,7 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     try:
         capacitors = read_capacitors(args.netlist, args.cell)
-        totals = defaultdict(float)
-        coupling = defaultdict(float)
-        for first, second, value in capacitors:
-            totals[first] += value
-            totals[second] += value
-            coupling[frozenset((first, second))] += value
+        totals, coupling = sum_capacitors(capacitors)
         named = [net for _, a, b in PAIRS for net in (a, b)] + AGGRESSORS + VICTIMS
         missing = [net for net in named if net not in totals]
         if missing:
