@@ -9,9 +9,11 @@ PMOS pairs compares the two, and a Schmitt trigger drives ``dout``. The pin
 ``fast`` selects 10 kb/s or, at ten times the bias, 100 kb/s.
 
 Every figure below names the run that made it and the netlist that it
-simulated. "Extracted core" means the drawn preamp core extracted
-(capacitance only) with the other blocks as schematics, which is how every
-transistor bench of the sign-off runs. "Model" means the envelope model
+simulated. "Extracted leaves" means the drawn preamp core, detector, bias
+block and Schmitt trigger extracted (capacitance only, parallel fingers
+merged) with the averager as a schematic and estimated wiring between the
+blocks, which is how every transistor bench of the sign-off runs. "Extracted
+core" marks older runs, with only the preamp core drawn. "Model" means the envelope model
 refitted at that corner. Figures marked CI come from the sign-off run of
 ``.ci/run`` named in the README, from its ``spec/values.csv``.
 
@@ -162,9 +164,8 @@ Every run is within the 10% limit. The 100 kb/s runs at ff_70c_1v32 and
 Characteristics
 ---------------
 
-Figures marked CI come from the clean-clone run of commit 77a238d, which
-gave the same figures as the runs of f0f3760 and c683e05 on the same
-circuit. Where a
+Figures marked CI come from the clean-clone run of commit c4b033a named in
+the README, with the drawn leaves extracted. Where a
 figure has three values they are tt_27c_1v20, ss_0c_1v08 and ff_70c_1v32.
 
 .. list-table::
@@ -182,11 +183,11 @@ figure has three values they are tt_27c_1v20, ss_0c_1v08 and ff_70c_1v32.
    * - Sensitivity, no half-bit lost on the pattern segment at every corner
      - 100 mV peak
      - 100 mV peak
-     - CI, chain benches, extracted core
+     - CI, chain benches, extracted leaves
    * - 50 mV peak, half-bits lost
      - 0, 0, 0
      - 0, 0, 1
-     - CI, stretch rows, extracted core
+     - CI, stretch rows, extracted leaves
    * - Least peak with no bit lost in 2000
      - 40, 40, 50 mV
      - 40, 40, 50 mV
@@ -194,43 +195,43 @@ figure has three values they are tt_27c_1v20, ss_0c_1v08 and ff_70c_1v32.
    * - Supply current in quiet, 1.2 V, 27 C, reference excluded
      - 0.228 uA
      - 1.87 uA
-     - CI, idle bench, extracted core
+     - CI, idle bench, extracted leaves
    * - Decision delay of preamp and Schmitt, 20 mV step, mean of rise and fall
-     - 3.65, 2.99, 4.56 us
-     - 0.878, 0.781, 1.00 us
-     - CI, delay bench, extracted core
+     - 3.91, 3.22, 4.87 us
+     - 0.925, 0.832, 1.06 us
+     - CI, delay bench, extracted leaves
    * - Spread of that delay from 0.1 V to VDD - 0.1 V common mode
-     - 0.454, 0.536, 0.632 us
-     - 0.074, 0.093, 0.079 us
-     - CI, delay bench, extracted core
+     - 0.478, 0.571, 0.682 us
+     - 0.079, 0.095, 0.078 us
+     - CI, delay bench, extracted leaves
    * - Rise minus fall decision delay
-     - 0.85, 0.98, 1.14 us
-     - 0.045, 0.067, 0.070 us
-     - CI, delay bench, extracted core
+     - 0.90, 1.08, 1.18 us
+     - 0.048, 0.082, 0.066 us
+     - CI, delay bench, extracted leaves
    * - Decision delay of the whole chain, envelope edge to dout, 100 mV, tt
-     - 3.71 us (model 3.77 us)
-     - 1.32 us (model 1.17 us)
-     - CI, model bench, extracted core and model
+     - 3.89 us (model 4.09 us)
+     - 1.36 us (model 1.23 us)
+     - CI, model bench, extracted leaves and model
    * - Pulse-width distortion, worst of 100 mV and 0.5 V
-     - 3.17, 5.29, 1.88% of a half-bit
-     - 4.59, 4.51, 5.50% of a half-bit
-     - CI, chain benches, extracted core
+     - 3.25, 5.47, 2.02% of a half-bit
+     - 4.64, 4.92, 5.38% of a half-bit
+     - CI, chain benches, extracted leaves
    * - Preamp offset, mean ± 3 sigma, 30 samples, all three common modes, tt
-     - -5.09 to 6.49 mV
-     - -3.44 to 3.69 mV
-     - CI, offset bench, extracted core
+     - -5.04 to 6.43 mV
+     - -3.45 to 3.67 mV
+     - CI, offset bench, extracted leaves
    * - Input-stage gm deviation from 0.1 V to VDD - 0.1 V
      - 7.75, 8.91, 11.6%
-     - 5.97, 11.0, 8.54%
-     - CI, gm bench, extracted core
+     - 5.97, 11.1, 8.53%
+     - CI, gm bench, extracted leaves
    * - Input-stage gm at the common mode of the 100 mV runs (about 38 mV), tt
-     - 591 nS
+     - 590 nS
      - 4.30 uS
-     - CI, model_fit bench, extracted core
+     - CI, model bench, extracted leaves
    * - Preamp input noise over the model's bandwidth (estimate from .noise)
-     - 1.18, 1.08, 1.30 mV rms
-     - 0.86, 0.81, 0.90 mV rms
-     - CI, model_fit bench, extracted core
+     - 1.04, 1.08, 1.30 mV rms
+     - 0.83, 0.81, 0.86 mV rms
+     - CI, model bench (tt) and model_fit bench, extracted leaves
 
 The plan aimed at a decision delay of 2 us and 0.2 us. The core reaches
 about twice that at 10 kb/s and four to five times at 100 kb/s, and the
@@ -251,7 +252,10 @@ At 100 kb/s the ramp lifts thr to about 0.2 V, so a reader that starts
 right after power-up must send the 26-bit preamble.
 
 When fast rises, dout is held low for 5.3, 6.6 and 8.2 us (ss, tt, ff),
-while the summer mirror follows the tenfold bias. Clearing fast needs no
+while the summer mirror follows the tenfold bias. These come from runs
+with the Schmitt trigger as a schematic. Drawn, its settle node carries
+15.7 fF of wiring beside the 54 fF timing capacitor, which should lengthen
+the hold-off by about a quarter. We have not measured it again. Clearing fast needs no
 hold-off. Both toggles hold dout low in quiet in the CI run
 (quiet_dout_toggle_raised and quiet_dout_toggle_cleared).
 
@@ -259,7 +263,7 @@ Sleep current
 -------------
 
 Supply current with no carrier, reference excluded, from the idle bench of
-the CI run (extracted core). The idle bench starts each range at its quiet
+the CI run (extracted leaves). The idle bench starts each range at its quiet
 operating point and averages the supply current from 100 us to 200 us.
 
 .. list-table::
@@ -284,13 +288,32 @@ the 50 nA reference adds 60 nW.
 Area
 ----
 
-- Drawn preamp core: 244.1 um by 275.8 um, 67,312 um2 (the GDS of
-  ``make layout``), against the plan's 0.01 mm2.
-- Whole macro, an estimate from device areas rather than a layout: 0.105
-  mm2. The other blocks' devices take 18,876 um2 (gate with source and drain
-  strips, cmim plates, rhigh bodies), doubled for spacing and wiring, plus
-  the drawn core (``python3 doc/plots/macro_area.py``). Most of it is the
-  averager's 14 pF parked capacitor and its two resistor strings.
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Drawn size
+     - Area
+   * - uluwa_preamp
+     - 244.1 um by 275.8 um
+     - 67,312 um2
+   * - uluwa_detector
+     - 157.4 um by 104.8 um
+     - 16,483 um2
+   * - uluwa_bias
+     - 103.4 um by 57.6 um
+     - 5,957 um2
+   * - uluwa_schmitt
+     - 87.9 um by 31.9 um
+     - 2,809 um2
+
+The areas are signoff's figures of the GDS that ``make layout`` writes. The
+averager is not drawn yet. Its devices take 14,141 um2 (gate with source and
+drain strips, cmim plates, rhigh bodies with one leg of each bent segment),
+about 28,300 um2 doubled for spacing and wiring (``python3
+doc/plots/macro_area.py``). With the drawn leaves that puts the whole macro
+near 0.121 mm2 before the top-level wiring, an estimate rather than a
+layout.
 
 Curves
 ------
@@ -324,6 +347,21 @@ c683e05.
 .. figure:: preamp_layout.png
 
    The drawn preamp core (``make picture``).
+
+.. figure:: detector_layout.png
+
+   The drawn detector: the bleed units one a row at the bottom, the replica
+   sources in the PMOS row, the clamp and series devices beside their
+   replicas, and the MIMs on top (``make picture``).
+
+.. figure:: bias_layout.png
+
+   The drawn bias block: the PMOS unit row on top, the 80 um NMOS units in
+   one column below (``make picture``).
+
+.. figure:: schmitt_layout.png
+
+   The drawn Schmitt trigger (``make picture``).
 
 Limits of the figures
 ---------------------

@@ -2167,6 +2167,19 @@ The whole frame after the fix
    neither the data sequences of 0xC5A9 nor what is left of the preamble's
    settling, and we have not separated the two.
 
+The 100 kb/s frame with the drawn leaves
+   We ran the two 100 kb/s frames again at the three corners on the tree of
+   1db8128, with the preamp core, detector, bias block and Schmitt trigger
+   extracted and the 1.5 pF series gate coupler (``make
+   frame-frame_100k_100mv.CORNER`` and the same for 0.5 V, 8.6 to 9.4 CPU
+   minutes a run). Every run recovered all 42 bits with no glitch. The
+   wake pattern alone reads 6.17%, 5.28% and 8.02% at 100 mV and 6.70%,
+   9.10% and 5.53% at 0.5 V (tt, ss, ff), against 6.0%, 5.1%, 8.1%, 6.5%,
+   8.3% and 5.4% in the record. All are within the 10% limit, and ss at
+   0.5 V moved furthest. The wake frame record keeps the earlier runs,
+   since the 10 kb/s frames, at about 42 CPU minutes each, were not run
+   again.
+
 Runs of one bench at several corners
    signoff sim locks and empties the folder of a bench, so corners of one
    bench started side by side stopped each other. make pattern and make ber
@@ -2308,7 +2321,8 @@ Estimates for what drawing still adds:
   seconds.
 
 With all five blocks drawn the ledger then comes to about 235 to 245 CPU
-minutes, and it does not close under 200.
+minutes, and it does not close under 200. The clean-clone run of c4b033a, with the
+same benches, took 31.6 minutes and 220 CPU minutes.
 
 Cuts that change no figure, taken:
 

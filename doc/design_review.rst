@@ -6,11 +6,14 @@ specification, and a second reading of the plan followed. Neither reading
 simulated anything. A review of the first transistor cut came next, from
 its netlists, benches and waveforms (cases V1 to V6 and W1 to W3). A
 review of the landed netlists, drawn core and waveforms, with runs made as
-a new user would, gave cases P1, E1, L1 to L5, T1 and T2. The
+a new user would, gave cases P1, E1, L1 to L5, T1 and T2. A review of the
+landed netlists and of the plan for the drawn macro, read against the
+kit's models, PCells and rule decks, gave D1 to D3, F3 and F4, a clean
+machine gave N1, and mismatch runs at ff gave O1. The
 table keeps each failing case that held, in our own
 words, with the fix that the circuit now carries and the bench or row that
 shows it. Figures at the typical corner are listed under the table and come
-from the sign-off run named there, with the preamp core extracted.
+from the sign-off run named there, with the drawn leaves extracted.
 
 Findings
 --------
@@ -291,15 +294,74 @@ Findings
        low until about 30 us after the bias is up. dout may follow the
        carrier 32 to 37 us after the end of a 10 us ramp.
      - power_up_dout_10k, power_up_dout_100k (idle bench)
+   * - N1
+     - On a machine whose python3 is Debian's, pip refused to install the
+       project's packages outside a virtual environment, so a clean machine
+       could not run the README's test command.
+     - medium
+     - ``make install`` makes a virtual environment under build/venv, .ci/run
+       installs python3-venv, and every target runs from it.
+     - clean-clone run of .ci/run with an empty HOME (README, Run time)
+   * - O1
+     - At ff with 30 mismatch samples, four offset sweeps stopped where the
+       Schmitt trigger on out flipped, and in one the crossing search never
+       ended, because ngspice clamps an index out of range with a warning.
+     - medium
+     - The offset bench has no Schmitt trigger on out. Every search is
+       bounded by its vector's length, and a sweep that never crosses
+       fails the run.
+     - offset rows, 30-sample records at ss_0c_1v08 and ff_70c_1v32
+       (design notes, "Offset sweeps stalled at ff")
+   * - D1
+     - Drawing adds configurations, extraction and larger extracted decks
+       to a CI run that had about 10 CPU minutes of room.
+     - high
+     - A CPU ledger in the design notes, a bench and configuration a line.
+       The merged leaves cost a chain run nothing measurable, and the fit
+       at the typical corner runs once.
+     - CPU ledger (design notes), run time of the clean-clone run (README)
+   * - D2
+     - Two MIM bottom plates sat on the high-impedance nodes X and
+       seriesgate, about 20 fF and 5 fF to substrate.
+     - high
+     - Each MIM's second terminal, its Metal5 bottom plate, is on the
+       driven or low-impedance node (``xcouple x rf_in``, ``xgatecouple
+       seriesgate x``), and the fault patch was regenerated with it.
+     - detector_hold_100mv, detector_steady_margin_10k,
+       detector_steady_margin_100k on the drawn detector
+   * - D3
+     - The detector fault patched only the schematic, while the benches
+       would simulate the unchanged drawn detector.
+     - high
+     - The fault builds with ``make layout``, whose script reads the
+       patched netlist. The patched netlist draws DRC and LVS clean.
+     - fault detector_replica_to_vss (model_hold_100mv_10k)
+   * - F3
+     - A 1 mV offset between the bias master and a replica source moves
+       hold at 100 mV by about 1 mV, and the thinnest margin had 0.31 mV
+       of room.
+     - medium
+     - The replica sources and their 9-unit sections are copies of the
+       master's PMOS unit (w = 0.5 um, l = 5 um) at its 6.5 um pitch and
+       orientation, between dummies, as the bias leaf draws the master.
+     - bias_leaf_unit_current rows, detector_leaf_hold_100mv, steady
+       margin rows
+   * - F4
+     - No row read the coupling from the range lines into the sensitive
+       nets of the smaller leaves.
+     - medium
+     - layout/kick.py prints C_coupling VDD / C_node for each sensitive net
+       of a leaf from its extraction. start and dout join at assembly.
+     - kick rows of each leaf's configuration (at most 0.24 mV)
 
 
 Figures at the typical corner
 -----------------------------
 
 All figures are from tt_27c_1v20, in the sign-off run that CI made of
-commit 77a238d (`signoff run signoff/uluwa.toml`), with the preamp core
-extracted and the other blocks as schematics. The run of f0f3760, on the
-same circuit, gave the same figures.
+commit c4b033a (`signoff run signoff/uluwa.toml`), with the preamp core, the
+detector, the bias block and the Schmitt trigger extracted and the
+averager as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -311,28 +373,28 @@ same circuit, gave the same figures.
      - 100 kb/s
    * - R1
      - hold at 100 mV peak (detector benches)
-     - 77.5 mV
-     - 74.0 mV
+     - 75.1 mV
+     - 73.1 mV
    * - R1
      - hold at 525 mV peak (detector benches)
-     - 735 mV
-     - 628 mV
+     - 721 mV
+     - 620 mV
    * - R2
      - whole capacitance on hold, quiet, preamp and averager as load
        (detector benches)
-     - 0.994 pF
-     - 1.89 pF
+     - 1.01 pF
+     - 1.92 pF
    * - R2
      - slope S of hold after the carrier stops (detector benches)
-     - 0.303 V/us
-     - 0.834 V/us
+     - 0.293 V/us
+     - 0.820 V/us
    * - R3
      - rise and fall crossing of sig against thr, 100 mV peak
      - 0.78 us, 0.93 us
      - 0.48 us, 0.39 us
    * - R3
      - rise and fall crossing of sig against thr, 525 mV peak
-     - 0.41 us, 1.51 us
+     - 0.41 us, 1.52 us
      - 0.33 us, 0.53 us
    * - R4
      - thr - hold in quiet, whole chain (idle bench)
@@ -348,7 +410,7 @@ same circuit, gave the same figures.
      - errors and pulse-width distortion of a 100 kb/s pattern after a
        26-bit preamble from quiet at 500 mV (range_quiet_start bench)
      -
-     - 0, 6.12%
+     - 0, 6.22%
    * - V2
      - averager time constant (detector benches)
      - 3.97 bits
@@ -356,12 +418,12 @@ same circuit, gave the same figures.
    * - W1
      - highest dout in quiet after fast is cleared (10 kb/s column) and
        after it is raised (100 kb/s column), idle bench
-     - < 0.001 mV
-     - 0.002 mV
+     - 0.0027 mV
+     - 0.0038 mV
    * - W2
      - hold minus thr under a steady 100 mV carrier (detector benches)
-     - 13.0 mV
-     - 11.3 mV
+     - 12.3 mV
+     - 11.0 mV
 
 The capacitance on hold is taken in quiet by an AC measurement. At 100 kb/s
 M2 then conducts at its larger replica current, so part of the coupling
