@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from leaf import PMOS_UNIT, ROOT, UNIT_PITCH, Leaf, read_devices  # noqa: E402
+from leaf import PMOS_UNIT, UNIT_PITCH, Leaf, read_devices, read_ports  # noqa: E402
 
 NAME = "uluwa_detector"
 
@@ -38,14 +38,6 @@ LONG = 10.0  # NMOS bias units from this length
 STACK_PITCH = 1.4
 STACK_GAP = 0.8
 MIM_GAP = 3.0
-
-
-def ports():
-    with open(os.path.join(ROOT, "ip", NAME + ".sp")) as handle:
-        for line in handle:
-            if line.lower().startswith(".subckt"):
-                return line.split()[2:]
-    sys.exit("%s: no .subckt line" % NAME)
 
 
 def units(device, width):
@@ -343,7 +335,7 @@ def build(plan, switch_width, spines):
 
 def draw():
     devices = read_devices(NAME)
-    pins = ports()
+    pins = read_ports(NAME)
     # The hold MIM comes first and stands beside the hold spine
     capacitors = [d for d in devices if d["model"] == "cap_cmim"]
     capacitors.sort(key=lambda d: (d["nets"][0] != "hold", inner(d["nets"][0])))
