@@ -28,8 +28,9 @@ xseriessourcesw seriesmid pbias vdd vdd sg13_lv_pmos w=4.5u l=5u ng=9
 xseriesswitch seriesgate fast_b seriesmid vdd sg13_lv_pmos w=0.3u l=1u
 xseriesreplica seriesgate seriesgate x vss sg13_lv_nmos w=0.5u l=0.5u
 * 1.5 pF, thirty times the gate load, so the gate follows X closely. At
-* 0.49 pF the drawn gate's 12 fF of wiring cost 1.3 mV of hold at 100 mV
-* and ff. The bottom plate goes on X, which the coupling capacitor drives.
+* 0.49 pF the drawn gate's 12 fF of wiring to other nets took the steady
+* margins at ff below 7 mV. The bottom plate goes on X, which the coupling
+* capacitor drives.
 xgatecouple seriesgate x cap_cmim w=32u l=32u
 * 20 fingers of 0.5u by 0.5u to keep X's load small
 xseries x seriesgate hold vss sg13_lv_nmos w=10u l=0.5u ng=20
