@@ -1126,6 +1126,16 @@ Drawn detector lost steady margin
    the 20 fingers of M2, the track to its replica source and a short spine,
    and x 44 fF, of which 28 fF goes to vss.
 
+The 50 mV 100 kb/s run ended before its last chip was read
+   With the drawn leaves and the 1.5 pF coupler, the clean-clone run of
+   e55fe84 could not measure rx100k_50mv at ff_70c_1v32. The decision delay
+   there had grown to 2.7 us, and the last chip centre, moved by that
+   delay, fell at 130.2 us while the run stopped at 130 us. The
+   measurement stopped with an error, so the stretch rows of that bench
+   had no value. The run now stops at 135 us. At ff it reads one lost
+   half-bit again, as before the leaves were drawn (``signoff sim
+   signoff/uluwa.toml rx100k_50mv --corner ff_70c_1v32``).
+
 Kick from the range lines
    Each leaf's configuration runs layout/kick.py on its extraction. For
    every sensitive net it takes the wiring capacitance to fast and to

@@ -285,6 +285,10 @@ time and 220 CPU minutes (13,097 s user and 111 s system), over the
 aims of 30 minutes and about 200 CPU minutes, and the run time stands on
 the open list. By its CPU time, a 2-core machine would need about 110
 minutes against the 120-minute limit. Every ngspice run has one thread.
+The clean-clone run of 97fc3b7, which changes a netlist comment, the fault
+patch's context and the detector script's port reading (the same GDS),
+gave the same figures in 30.5 minutes and 214 CPU minutes (12,751 s user
+and 111 s system).
 
 The CPU ledger of the design notes gives each bench's time at each
 corner in the run of e55fe84 (31.4 minutes, 219 CPU minutes). The rows of
