@@ -43,10 +43,11 @@ Pins
      - out
      - CMOS, one kit inverter load
      - high while the carrier is on, low in quiet, held low after power-up
-       and for 5 to 8 us after fast rises
+       and for some microseconds after fast rises (see Start-up and range
+       change)
    * - vdd, vss
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V, moving no faster than 0.24 V a millisecond
      - 0 to 70 C
 
 Reader frame
@@ -196,7 +197,8 @@ figure has three values they are tt_27c_1v20, ss_0c_1v08 and ff_70c_1v32.
      - 0.228 uA
      - 1.87 uA
      - CI, idle bench, extracted leaves
-   * - Decision delay of preamp and Schmitt, 20 mV step, mean of rise and fall
+   * - Decision delay of preamp and Schmitt, 20 mV overdrive either side of
+       the common mode, mean of rise and fall
      - 3.91, 3.22, 4.87 us
      - 0.925, 0.832, 1.06 us
      - CI, delay bench, extracted leaves
@@ -242,8 +244,10 @@ Start-up and range change
 
 A start-up kick in the bias block brings the bias lines up within the
 supply ramp, and a timer in the Schmitt trigger holds dout low until about
-30 us after the bias is up. After a 10 us supply ramp dout may follow the
-carrier 31.9, 36.9 and 35.2 us after the ramp ends at 10 kb/s, and 34.2,
+30 us after the bias is up. On a supply ramp as slow as 1 ms the timer runs
+out during the ramp, and dout can follow the supply while the supply is
+below its range. After a 10 us supply ramp dout may follow the carrier
+31.9, 36.9 and 35.2 us after the ramp ends at 10 kb/s, and 34.2,
 35.8 and 35.7 us at 100 kb/s. These come from the power-up runs of the idle
 bench while the circuit was designed (extracted core, design notes,
 "Power-up with the averager empty"), and the rows power_up_dout_10k and
@@ -254,10 +258,15 @@ right after power-up must send the 26-bit preamble.
 When fast rises, dout is held low for 5.3, 6.6 and 8.2 us (ss, tt, ff),
 while the summer mirror follows the tenfold bias. These come from runs
 with the Schmitt trigger as a schematic. Drawn, its settle node carries
-15.7 fF of wiring beside the 54 fF timing capacitor, which should lengthen
-the hold-off by about a quarter. We have not measured it again. Clearing fast needs no
-hold-off. Both toggles hold dout low in quiet in the CI run
+15.7 fF of wiring beside the 54 fF timing capacitor, so the hold-off is
+longer, and it exceeds 8 us at tt_27c_1v20 and ff_70c_1v32. Clearing fast
+needs no hold-off. Both toggles hold dout low in quiet in the CI run
 (quiet_dout_toggle_raised and quiet_dout_toggle_cleared).
+
+dout stays low in quiet while the supply moves within its range no faster
+than 0.24 V a millisecond. At 100 kb/s a faster fall, such as across the
+whole range within 100 us, pulls thr below sig through the preamp's input
+pairs and raises dout in quiet.
 
 Sleep current
 -------------
@@ -329,9 +338,9 @@ c683e05.
 
 .. figure:: delay_vs_cm.png
 
-   Preamp and Schmitt decision delay against common mode for a 20 mV step,
-   both ranges, three corners (``make plots``, signoff sim delay, extracted
-   core).
+   Preamp and Schmitt decision delay against common mode for a 20 mV
+   overdrive either side of the common mode, both ranges, three corners
+   (``make plots``, signoff sim delay, extracted core).
 
 .. figure:: hold_vs_amplitude.png
 

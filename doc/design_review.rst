@@ -279,8 +279,8 @@ Findings
      - Paths held one by one showed the pulse comes from the summer mirror
        recharging, not from the input step. With sig, hold and thr on
        1 uF dout was still high for 1.1 us. The Schmitt trigger now holds
-       dout low for 5 to 8 us after fast rises. The input step is still
-       there and settles within the hold-off.
+       dout low for some microseconds after fast rises. The input step is
+       still there and settles within the hold-off.
      - quiet_dout_toggle_raised, quiet_dout_toggle_cleared (idle bench)
    * - T2
      - After the supply ramp dout went high at 10 kb/s at every corner, and

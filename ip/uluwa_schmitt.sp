@@ -28,10 +28,11 @@ xholdpull mid ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * SETTLE TIMER
 * One 5 nA unit of the bias discharges about 54 fF on settle, so the
-* hold-off lasts 5 to 8 us at the three main corners. It follows the
-* reference current and cmim more than the MOS corner. The NMOS here and in
-* the ready gate are minimum devices. Drawn 0.3 um by 0.5 um to 1 um they
-* added 5.5 nA to the 10 kb/s sleep current at ff and 70 C, against 0.5 nA.
+* hold-off lasts 5 to 8 us at the three main corners on the schematic,
+* longer when drawn. It follows the reference current and cmim more than
+* the MOS corner. The NMOS here and in the ready gate are minimum
+* devices. Drawn 0.3 um by 0.5 um to 1 um they added 5.5 nA to the
+* 10 kb/s sleep current at ff and 70 C, against 0.5 nA.
 xsettlereset settle fast vdd vdd sg13_lv_pmos w=0.3u l=1u
 xsettleswitch settle fast settlefoot vss sg13_lv_nmos w=0.15u l=0.13u
 xsettlesink settlefoot nbias vss vss sg13_lv_nmos w=0.15u l=80u

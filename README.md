@@ -31,7 +31,7 @@ extracted. The averager is still a schematic.
 | iref | in | 50 nA into the pin | bias reference |
 | fast | in | CMOS | 0 selects 10 kb/s, 1 selects 100 kb/s |
 | dout | out | CMOS, one kit inverter load | high while the carrier is on, low in quiet |
-| vdd, vss | supply | 1.08 to 1.32 V, 0 to 70 C | |
+| vdd, vss | supply | 1.08 to 1.32 V, moving no faster than 0.24 V a millisecond, 0 to 70 C | |
 
 ## Results
 
